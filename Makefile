@@ -1,0 +1,31 @@
+# Voltage doubler build and checks
+
+PYTHON ?= python3
+CONFIG := signoff/doubler.toml
+CORNER ?= tt
+
+.PHONY: all rtl sim test check clean
+
+all: rtl
+
+# Compile the calibration search for d_cosim
+rtl: build/cal_search.vvp
+
+build/cal_search.vvp: rtl/cal_search.sv rtl/cal_search_cosim.sv
+	@mkdir -p build
+	iverilog -g2012 -o $@ $^
+
+# Run the pump bench at one corner
+sim: all
+	signoff sim $(CONFIG) pump --corner $(CORNER)
+
+# Run the tests of the project's own code
+test: all
+	$(PYTHON) -m pytest -q tests
+
+# Run what CI runs
+check: test
+	signoff run $(CONFIG)
+
+clean:
+	rm -rf build

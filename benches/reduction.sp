@@ -1,0 +1,47 @@
+* Reduction bench: calibrated ripple against ripple with precharge disabled
+.include ../circuit/bias.spice
+.include ../circuit/error_amp.spice
+.include ../circuit/divider.spice
+.include ../circuit/current_source.spice
+.include ../circuit/flying_pair.spice
+.include ../circuit/output_switch.spice
+.include ../circuit/level_shifter.spice
+.include ../circuit/clock_gen.spice
+.include ../circuit/pulse_gen.spice
+.include ../circuit/comparator.spice
+.include ../circuit/doubler.spice
+.include pins.spice
+
+.param fclk=2e6 target=1.8 iload=1e-5 vdd=1.2 vref=0.6
+
+* Timeline: search, calibrated window, PCEN low, disabled window 2 us later
+.param tper={1/fclk}
+.param t_en=1u
+.param t_win={t_en + 40*tper + 2u}
+.param t_pc={t_win + 4*tper}
+.param t_dis={t_pc + 2u}
+.param t_stop={t_dis + 4*tper}
+.param t_off={t_stop + 1u}
+.param t_en2={t_stop + 2u}
+.csparam tper={tper}
+.csparam t_win={t_win}
+.csparam t_dis={t_dis}
+.csparam t_stop={t_stop}
+
+.control
+save v(vout)
+tran 0.5n $&t_stop 0 5n
+
+* Compare the two windows
+let w_end = t_win + 4 * tper
+meas tran cal_pp pp v(vout) from=$&t_win to=$&w_end
+meas tran dis_pp pp v(vout) from=$&t_dis to=$&t_stop
+let calibrated_mv = 1000 * cal_pp
+let disabled_mv = 1000 * dis_pp
+let reduction_pct = 100 * (1 - cal_pp / dis_pp)
+print calibrated_mv disabled_mv reduction_pct
+
+* Report the simulation time
+rusage time
+.endc
+.end

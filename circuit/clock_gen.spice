@@ -1,0 +1,77 @@
+* Switching sequence generator
+
+.subckt clock_gen VDD VSS EN PCEN STROBE_EN CLK PULSE TRIG RECHA RECHB XFERA XFERB PREA PREB STRA STRB PRESET CLKD
+
+* Input inversion
+XCLKINV CLK_N CLK VDD VSS sg13g2_inv_1
+XPULSEINV PULSE_N PULSE VDD VSS sg13g2_inv_1
+
+* Preset counter
+* RUN_A rises at the second rising CLK edge after EN; RUN_B follows at the next falling edge, when B is
+* the incoming section, so B is never released in the middle of its recharge
+XCOUNT COUNT CLK VDD EN VDD VSS sg13g2_dfrbpq_1
+XRUNA RUN_A CLK COUNT EN VDD VSS sg13g2_dfrbpq_1
+XRUNB RUN_B RUN_A CLK EN VDD VSS sg13g2_dllrq_1
+XRUNBINV RUN_B_N RUN_B VDD VSS sg13g2_inv_1
+XPRESET PRESET RUN_A EN VDD VSS sg13g2_nor2b_1
+
+* Section state
+* STATE takes CLK at the end of each pulse: high once A has been precharged, low once B has
+XSTATE STATE STATE_N PULSE_N CLK EN VDD VSS sg13g2_dfrbp_1
+
+* Delays
+* RC stages of kit rhigh and MIM replace chains of delay cells, since each chained cell adds simulation
+* time steps and supply current; 100 fF against 25 to 28 kOhm gives about 2 ns per stage
+XTRIGD1 CLK_RC_N CLK VDD VSS sg13g2_inv_1
+XTRIGR CLK_RC_N CLK_RC VSS rhigh w=0.5u l=9u
+XTRIGC CLK_RC VSS cap_cmim w=8u l=8u
+XTRIGD2 CLK_DELAYED CLK_RC VDD VSS sg13g2_inv_1
+XXFERD1 STATE_RC_N STATE VDD VSS sg13g2_inv_1
+XXFERR STATE_RC_N STATE_RC VSS rhigh w=0.5u l=10u
+XXFERC STATE_RC VSS cap_cmim w=8u l=8u
+XXFERD2 STATE_XFER STATE_RC VDD VSS sg13g2_inv_1
+XBREAK STATE_BREAK STATE_XFER VDD VSS sg13g2_buf_1
+XRECHD1 BREAK_RC_N STATE_BREAK VDD VSS sg13g2_inv_1
+XRECHR BREAK_RC_N BREAK_RC VSS rhigh w=0.5u l=10u
+XRECHC BREAK_RC VSS cap_cmim w=8u l=8u
+XRECHD2 STATE_RECH BREAK_RC VDD VSS sg13g2_inv_1
+
+* Trigger
+* TRIG stays high from the delayed edge until STATE follows CLK at the end of the pulse
+XTRIGX TRIG_RAW CLK_DELAYED STATE VDD VSS sg13g2_xor2_1
+XTRIG TRIG TRIG_RAW EN VDD VSS sg13g2_and2_1
+
+* Transfer
+* XFER_X rises with STATE_XFER and XFER_Y falls with STATE_BREAK, a buffer later
+XXFERAN XFERA_N STATE_XFER STATE_BREAK RUN_A VDD VSS sg13g2_o21ai_1
+XXFERA XFERA XFERA_N VDD VSS sg13g2_inv_1
+XXFERB XFERB STATE_XFER STATE_BREAK RUN_B_N VDD VSS sg13g2_a21oi_1
+
+* Recharge
+XRECHA RECHA STATE_RECH CLK RUN_A VDD VSS sg13g2_o21ai_1
+XRECHBN RECHB_N STATE_RECH CLK VDD VSS sg13g2_nand2_1
+XRECHB RECHB RECHB_N RUN_B VDD VSS sg13g2_nand2_1
+
+* Logic clock
+* CLKD follows CLK until B is released, so the search logic keeps a clock while EN is low and during the preset
+XCLKD CLKD CLK RECHB RUN_B VDD VSS sg13g2_mux2_1
+
+* Precharge
+XPREA PREA PULSE CLK PCEN RUN_A VDD VSS sg13g2_and4_1
+XPREB PREB PULSE CLK_N PCEN RUN_B VDD VSS sg13g2_and4_1
+
+* Strobe
+XSTRA STRA STROBE_EN CLK STATE RUN_A VDD VSS sg13g2_and4_1
+XSTRB STRB STROBE_EN CLK_N STATE_N RUN_B VDD VSS sg13g2_and4_1
+
+* Wire loads, estimated
+C_CLK CLK VSS 3f
+C_CLK_N CLK_N VSS 3f
+C_PULSE PULSE VSS 2f
+C_STATE STATE VSS 3f
+C_STATE_XFER STATE_XFER VSS 2f
+C_STATE_BREAK STATE_BREAK VSS 2f
+C_RUN_A RUN_A VSS 3f
+C_RUN_B RUN_B VSS 3f
+
+.ends clock_gen

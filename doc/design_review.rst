@@ -1,0 +1,129 @@
+Design review
+=============
+
+The plan of the doubler was reviewed before design work by reviewers who had no part in it. They worked
+concrete cases through the plan by hand and reported only faults that they could show. A second round
+read the plan and the specification again and found cases DR12 to DR16. Each row below gives the failing
+case, its severity, the fix, and the test or run that covers it. A row marked "planned" names the part
+of the work that will cover it and stands on the pending list until then.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 9 28 27
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR1
+     - A start-up run with a fixed code of 32 puts about 0.3 pC too much into every transfer at 1.5 V,
+       a step of 60 to 130 mV each half period, so the output never stays in the 2 % band.
+     - blocker
+     - The pump bench runs the search first and times the second enable with the code that the search
+       found at the same corner, target and clock.
+     - ``startup_time`` rows (``pump.settle_us``) at every corner. The run with code 32 against the
+       searched code is planned with the corner work.
+   * - DR2
+     - Reading bit 5 after 8 periods, before VOUT has settled, ends the search several LSB low at 4 MHz.
+     - blocker
+     - The search waits 16 periods, waits two periods after bits 5 to 3 and one after the lower bits,
+       then tracks one LSB a period for 6 periods (35 periods in all).
+     - ``tests/cal_search_tb.sv`` (search within 1 LSB of the best code for ten codes, within 42
+       periods); ``pump.cal_periods``. The model bench comparison is planned.
+   * - DR3
+     - From enable, the 40 uA limit slews VOUT far past the target before a slow loop reacts, and the
+       pump cannot sink current.
+     - blocker
+     - VOUT is preset to VDD, the amplifier's reference ramps up over about 1 us, and the loop crosses
+       over near 1 MHz.
+     - ``startup_time`` rows; own row ``startup_peak`` (``pump.peak_pct``).
+   * - DR4
+     - Headroom of mirror plus cascode at 1.08 V and 85 C was too small with 25 pF flying capacitors.
+     - major
+     - 40 pF flying capacitors and a 3.6 MOhm divider.
+     - Own row ``mirror_headroom`` (``pump.headroom_mv``). The fast, hot, 1.08 V crossing is planned
+       with the corner work.
+   * - DR5
+     - A code goes stale when SEL or PCEN changes with EN high.
+     - major
+     - SEL and PCEN are synchronised into the search; a SEL change restarts it and PCEN low holds it in
+       reset.
+     - ``tests/cal_search_tb.sv`` cases "sel change restarts" and "pcen low stops the strobe". The pump
+       run with SEL toggled after done is planned.
+   * - DR6
+     - Enabled with VOUT at 0 V, TOP at VDD forward-biases the n-well of SW4, and the first transfers
+       pull BOT below ground.
+     - major
+     - The n-wells of SW1 and SW4 sit on a well switch (the higher of TOP and VOUT), and VOUT is preset
+       to VDD at enable.
+     - Own rows ``top_over`` and ``bot_min`` (``pump.top_over_mv`` at most 300 mV, ``pump.bot_min_mv``
+       at least -300 mV); the pump bench starts from 0 V.
+   * - DR7
+     - After EN falls at 1.8 V, the divider taps, thin-oxide tap switches and the amplifier input follow
+       VOUT above 1.2 V for microseconds.
+     - major
+     - VOUT is discharged while EN is low, the divider footer and tap switches are thick-oxide, and FB is
+       held at VSS while EN is low.
+     - Own row ``lv_stress`` (``en_toggle.lv_stress_pct`` at most 100 % of the corner's VDD), from every
+       thin-oxide device of the whole circuit.
+   * - DR8
+     - The steering cascode gates switch between VDD and VCASC at every transfer and kick VCASC, so the
+       mirror current collapses for tens of ns after the strobe.
+     - major
+     - VCASC is decoupled with at least 10 pF and fed from a branch of at least 2 uA.
+     - ``pump.vcasc_kick_mv`` in the window, own row ``vcasc_kick``.
+   * - DR9
+     - A window that opens at done still sees the loop settling from the last trials.
+     - major
+     - The window starts at least 2 us after done, and the drift over the window is printed.
+     - ``pump.drift_mv`` beside ``pump.ripple_mv``, own row ``window_drift``.
+   * - DR10
+     - Interleaved A and B MIM units put the two sections' plates edge to edge, 30 to 105 fF apart, so
+       each swing of the idle section puts 6 to 27 mV on VOUT.
+     - major
+     - VSS Metal5 shields between A and B units, at most 10 fF after extraction, and a coupling term in
+       the ripple budget.
+     - Planned with the drawn flying pair (a check on its extracted netlist, and the ripple rows on the
+       extracted core).
+   * - DR11
+     - The locked rows implied about 300 CPU-minutes of long runs.
+     - major
+     - One pump bench gives ripple, accuracy, supply current and start-up from the same run, and the
+       mismatch rows share the slow corner runs.
+     - ``.ci/run`` prints its wall time and the analysis time of every bench run.
+   * - DR12
+     - The locked pump rows simulate the schematic flying pair, so coupling that only the extracted
+       layout has never reaches the ripple and accuracy figures.
+     - major
+     - The flying pair's own configuration runs the pump bench on the extracted core, with the other
+       blocks as schematics, and holds ripple and output error to the specification's limits there.
+     - Planned with the drawn flying pair; on the pending list.
+   * - DR13
+     - HOLD reuses a code that was calibrated for the other target, or a trial code left by a search that
+       EN cut short, and VOUT settles about 5 % high.
+     - major
+     - The search stores SEL and a valid flag with the code. Only a finished search or LOAD sets the
+       flag, and HOLD skips the search only when the flag is set and SEL matches.
+     - ``tests/cal_search_tb.sv`` case "hold with another target searches".
+   * - DR14
+     - The start-up time was taken on a restart after 1 us off, when slow nodes may still hold charge;
+       a real enable after a long off time could take longer.
+     - major
+     - Every bias line, the soft start and the output are driven to their off levels while EN is low.
+       The pump bench compares the state at the end of the off time with the cold operating point and
+       prints the difference. The second enable uses a code that the search finished, through HOLD.
+     - ``pump.off_residue_mv``, own row ``off_state``. ngspice cannot restart a co-simulation after
+       ``reset``, so the literal first enable with a loaded code in a second analysis was not run.
+   * - DR15
+     - The soft start ran out during PRESET, the integrator wound up, and VOUT overshot at each enable.
+     - major
+     - The amplifier and the mirror are enabled only when PRESET ends (EN and not PRESET), so the
+       reference ramp starts with the pumping.
+     - Own row ``startup_peak`` (``pump.peak_pct``).
+   * - DR16
+     - The code changed at a CLK edge, about 3 ns before the pulse that it sets.
+     - major
+     - The search is clocked by CLKD, which rises with RECH_B in the middle of section A's delivery, at
+       least 80 ns from any pulse.
+     - ``sequence.clkd_to_pulse_ns`` in the sequence bench.
