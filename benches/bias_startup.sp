@@ -96,4 +96,7 @@ let ibias_ua = -ion*1e6 - iref_ua
 let ioff_ua = -ioff*1e6
 
 print step_us ramp_us start_us vcasc_us iref_ua iref_ramp_ua ibias_ua ioff_ua vbn vbp vcasc vbpre
+
+* Report the simulation time
+rusage time
 .endc

@@ -81,5 +81,8 @@ let pm_deg = 180 + phase_ugf
 let ugf_khz = ugf / 1e3
 let gm_db = -gain180
 print pm_deg ugf_khz gm_db
+
+* Report the simulation time
+rusage time
 .endc
 .end

@@ -90,9 +90,11 @@ let off_residue_mv = 1000 * (abs(vcasc_off - vcasc_cold) + abs(ctrl_off - ctrl_c
 print off_residue_mv
 
 * Time the held-code enable to the 2 % band
+* The end check sits 20 ns before the stop, where the last time point may fall short of it
 let band_err = abs(v(vout) - target) - 0.02 * target
 meas tran t_band when band_err=0 fall=last from=$&t_en2
-meas tran err_end find band_err at=$&t_stop
+let t_check = t_stop - 20n
+meas tran err_end find band_err at=$&t_check
 meas tran vout_peak max v(vout) from=$&t_en2 to=$&t_stop
 let settle_us = (t_band - t_en2) * 1e6 + 100 * (err_end > 0)
 let peak_pct = 100 * (vout_peak - target) / target

@@ -22,15 +22,15 @@ of the work that will cover it and stands on the pending list until then.
      - blocker
      - The pump bench runs the search first and times the second enable with the code that the search
        found at the same corner, target and clock.
-     - ``startup_time`` rows (``pump.settle_us``) at every corner. The run with code 32 against the
-       searched code is planned with the corner work.
+     - ``startup_time`` rows (``pump.settle_us``) at every corner, open while a whole-circuit run
+       exceeds the CI time. The run with code 32 against the searched code is planned.
    * - DR2
      - Reading bit 5 after 8 periods, before VOUT has settled, ends the search several LSB low at 4 MHz.
      - blocker
      - The search waits 16 periods, waits two periods after bits 5 to 3 and one after the lower bits,
        then tracks one LSB a period for 6 periods (35 periods in all).
      - ``tests/cal_search_tb.sv`` (search within 1 LSB of the best code for ten codes, within 42
-       periods); ``pump.cal_periods``. The model bench comparison is planned.
+       periods); own row ``search_time`` (``pump.cal_periods``). The model bench comparison is planned.
    * - DR3
      - From enable, the 40 uA limit slews VOUT far past the target before a slow loop reacts, and the
        pump cannot sink current.
@@ -72,7 +72,9 @@ of the work that will cover it and stands on the pending list until then.
        mirror current collapses for tens of ns after the strobe.
      - major
      - VCASC is decoupled with at least 10 pF and fed from a branch of at least 2 uA.
-     - ``pump.vcasc_kick_mv`` in the window, own row ``vcasc_kick``.
+     - ``pump.vcasc_kick_mv`` in the window, own row ``vcasc_kick``. The mirror current itself is not
+       printed, since a probe source would put an ideal element between two blocks; the VCASC kick is the
+       cause that the bench watches instead.
    * - DR9
      - A window that opens at done still sees the loop settling from the last trials.
      - major
@@ -114,7 +116,8 @@ of the work that will cover it and stands on the pending list until then.
        The pump bench compares the state at the end of the off time with the cold operating point and
        prints the difference. The second enable uses a code that the search finished, through HOLD.
      - ``pump.off_residue_mv``, own row ``off_state``. ngspice cannot restart a co-simulation after
-       ``reset``, so the literal first enable with a loaded code in a second analysis was not run.
+       ``reset`` (it reports mismatched input counts), so the literal first enable with a loaded code in a
+       second analysis was not run, and this case stays open.
    * - DR15
      - The soft start ran out during PRESET, the integrator wound up, and VOUT overshot at each enable.
      - major
@@ -126,4 +129,5 @@ of the work that will cover it and stands on the pending list until then.
      - major
      - The search is clocked by CLKD, which rises with RECH_B in the middle of section A's delivery, at
        least 80 ns from any pulse.
-     - ``sequence.clkd_to_pulse_ns`` in the sequence bench.
+     - ``clkd_to_pulse_ns`` of the sequence bench, 111 ns at the typical corner and 4 MHz (run by hand;
+       the bench has no row). A constraint on the CODE path in the flow is planned with the flow.

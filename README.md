@@ -60,9 +60,10 @@ make sim      # build the search logic, run the pump bench at the typical corner
 make check    # what CI runs: the tests of the project's own code, then signoff run
 ```
 
-`make sim` runs every condition of the pump rows at the typical corner (one corner, all its runs), with
-the 5-minute limit of the configuration. To run one condition to the end, use the bench directly, for
-example `signoff sim signoff/doubler.toml pump --corner tt --samples 0` after raising `minutes`.
+`make sim` runs one condition of the pump bench to the end (about half an hour of one thread); choose it
+with `CORNER`, `FCLK`, `TARGET` and `ILOAD`, for example `make sim CORNER=slow_cold FCLK=4e6`. The
+configuration itself stops a whole-circuit run after 5 minutes, so `make sim` runs a copy of it with a
+longer limit.
 
 ## Layout of the repository
 

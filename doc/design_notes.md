@@ -68,3 +68,25 @@ two devices instead of fifteen, the supply decoupling is one short-finger device
 enter the search logic directly. The cost of a 2.5 us stretch from the cold start fell from 201 s to
 about 77 s of one thread (with reltol 3e-4 and itl4 = 100). A looser reltol of 1e-3 stops with "timestep
 too small" at the first transfers.
+
+A whole pump run at the typical corner (2 MHz, 1.8 V, 10 uA, 64 periods) then took about 33 minutes of
+one thread, about 30 s a period against the 4 s budget. CI runs about 40 whole-circuit runs, so it stops
+each after 5 minutes and the rows that rest on them stay open. Most of the remaining time goes into the
+switching bursts after each clock edge, where every standard-cell transition forces short steps at
+reltol 1e-4. A leaner clock generator and one-shot, and a cause for the failures at reltol 1e-3, are
+the way to close this.
+
+## Thin-oxide stress inside the one-shot's flip-flop
+
+The enable-toggle bench at the typical corner (hand run, schematic) found 1.58 V across a thin-oxide
+device, 132 % of VDD. It is the stack node net9 of the kit flip-flop in the one-shot, which the falling
+reset couples 0.3 V below VSS when EN falls. No node of the power stage or the divider came close. The
+row stays open.
+
+## Loop bench operating point
+
+In CI the operating point of the loop bench at one corner converged only through ngspice's transient
+fallback. The frozen phase-A state leaves the idle section's TOP and well nodes held only by capacitance
+and leakage, which is the likely cause. The phase margins are 56.7 to 102 degrees at all corners, but an
+operating point with a settled node set is still to be shown.
+
