@@ -28,20 +28,28 @@ ngspice through d_cosim and Icarus Verilog, with kit standard cells at its bound
 ## Results
 
 Only `SIGNOFF PASS` from `signoff run` signs the design off; the table shows where the design stands.
-Each figure names the run that made it. All of them come from the schematic (no block is drawn yet).
+Each figure names the run that made it. All of them come from the schematic (no block is drawn yet). The
+configuration simulates with the gear method at reltol 1e-4; the hand runs at the typical corner used the
+trapezoidal method at the same tolerance, which is faster there but hung one loop operating point at the
+slow corner.
 
 | Figure | Limit | Result | Run |
 |---|---|---|---|
-| Output error, tt, 2 MHz, 1.8 V, 10 uA | within 3 % | -0.06 % | pump bench by hand at tt (one run, 33 CPU-minutes) |
-| Ripple, tt, 2 MHz, 1.8 V, 10 uA | at most 25 mV | 28.3 mV, unmet | same run |
-| Supply current, tt, 2 MHz, 1.8 V, 10 uA | (90 uA at 1.5 V) | 42.8 uA | same run |
-| Searched code, tt, 2 MHz, 1.8 V, 10 uA | | 7 | same run |
-| Loop phase margin, worst | at least 50 deg | 56.7 deg (fast_hot, 1.5 V, 1 uA) | `signoff sim` of the loop bench at all corners, 12 runs |
+| Output error, tt, 2 MHz, 1.8 V, 10 uA | within 3 % | -0.056 % | pump bench by hand at tt (one run, 25 CPU-minutes) |
+| Ripple, same condition | at most 25 mV | 16.1 mV | same run |
+| Start-up with the held code, same condition | at most 5 us | 4.4 us | same run, from the time VOUT last entered the 2 % band |
+| Supply current, same condition | (90 uA at 1.5 V) | 43.0 uA | same run |
+| Searched code and search time, same condition | 40 periods | code 9 in 35.5 periods | same run |
+| Mirror headroom, VCASC kick, window drift | own rows | 480 mV, 7.9 mV, 0.003 mV | same run |
+| TOP above VOUT after the preset | own row, 300 mV | 1191 mV, unmet | same run |
+| Lowest BOT | own row, -300 mV | -297 mV | same run |
+| Thin-oxide stress at an EN toggle | own row, 100 % of VDD | 132 %, unmet | enable-toggle bench by hand at tt, gear method (16 CPU-minutes) |
+| Loop phase margin, worst | at least 50 deg | 56.7 deg (fast_hot, 1.5 V, 1 uA) | loop bench in CI, all corners, 12 runs |
 | Loop unity-gain frequency | | 0.66 to 1.78 MHz | same runs |
-| Bias start-up, worst | at most 1 us | 0.55 us (slow_cold) | `signoff sim` of bias_startup at all corners |
-| Calibration search, Icarus | within 1 LSB in 42 periods | 0 failures in 25 checks | `tests/cal_search_tb.sv` |
+| Bias start-up, worst | at most 1 us | 0.55 us (slow_cold) | bias_startup bench in CI, all corners |
+| Calibration search, Icarus | within 1 LSB in 42 periods | 0 failures in 25 checks | `tests/cal_search_tb.sv` in CI |
 
-The whole-circuit rows are open. A run of the pump bench costs about half an hour of one thread, so CI
+The whole-circuit rows are open. A run of the pump bench costs about 25 minutes of one thread, so CI
 stops each one after 5 minutes and those rows carry no CI figure. `signoff/pending` lists every open row
 and every part not built yet, with its reason. `doc/design_notes.md` records each design failure and
 `doc/design_review.rst` the review cases with the run that covers each.

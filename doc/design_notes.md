@@ -66,11 +66,11 @@ clock generator held 392 of the 753 transistors, mostly in chains of delay cells
 of kit rhigh and MIM now replace the delay chains, the preset counter uses a latch, the bias decoupling is
 two devices instead of fifteen, the supply decoupling is one short-finger device, and the logic-only pins
 enter the search logic directly. The cost of a 2.5 us stretch from the cold start fell from 201 s to
-about 77 s of one thread (with reltol 3e-4 and itl4 = 100). A looser reltol of 1e-3 stops with "timestep
-too small" at the first transfers.
+about 85 s of one thread at reltol 1e-4. Looser settings (reltol 3e-4 with itl4 = 100, or 1e-3) stop with
+"timestep too small" at the first transfers.
 
-A whole pump run at the typical corner (2 MHz, 1.8 V, 10 uA, 64 periods) then took about 33 minutes of
-one thread, about 30 s a period against the 4 s budget. CI runs about 40 whole-circuit runs, so it stops
+A whole pump run at the typical corner (2 MHz, 1.8 V, 10 uA, 64 periods) then took about 25 minutes of
+one thread, about 23 s a period against the 4 s budget. CI runs about 40 whole-circuit runs, so it stops
 each after 5 minutes and the rows that rest on them stay open. Most of the remaining time goes into the
 switching bursts after each clock edge, where every standard-cell transition forces short steps at
 reltol 1e-4. A leaner clock generator and one-shot, and a cause for the failures at reltol 1e-3, are
