@@ -39,11 +39,17 @@ slow corner.
 | Ripple, same condition | at most 25 mV | 16.1 mV | same run |
 | Start-up with the held code, same condition | at most 5 us | 4.4 us | same run, from the time VOUT last entered the 2 % band |
 | Supply current, same condition | (90 uA at 1.5 V) | 43.0 uA | same run |
+| Ripple reduction against PCEN low, same condition | at least 30 % | 86 % (16.1 mV against 115.6 mV) | reduction bench by hand at tt (21 CPU-minutes) |
 | Searched code and search time, same condition | 40 periods | code 9 in 35.5 periods | same run |
 | Mirror headroom, VCASC kick, window drift | own rows | 480 mV, 7.9 mV, 0.003 mV | same run |
+| Output error, tt, 4 MHz, 1.5 V, 10 uA | within 3 % | -0.054 % | pump bench by hand at tt (27 CPU-minutes) |
+| Ripple, same condition | at most 25 mV | 13.0 mV | same run |
+| Supply current, same condition | at most 90 uA | 51.0 uA | same run |
+| Start-up with the held code, same condition | at most 5 us | 5.0 us, at the limit | same run, from the time VOUT last entered the 2 % band |
+| Searched code, lowest BOT, same condition | own row, -300 mV | code 0, -303 mV, unmet | same run |
 | TOP above VOUT after the preset | own row, 300 mV | 1191 mV, unmet | same run |
 | Lowest BOT | own row, -300 mV | -297 mV | same run |
-| Thin-oxide stress at an EN toggle | own row, 100 % of VDD | 132 %, unmet | enable-toggle bench by hand at tt, gear method (16 CPU-minutes) |
+| Thin-oxide stress at an EN toggle | own row, 100 % of VDD | 132 %, unmet | enable-toggle bench by hand at tt, gear method (14 CPU-minutes) |
 | Loop phase margin, worst | at least 50 deg | 56.7 deg (fast_hot, 1.5 V, 1 uA) | loop bench in CI, all corners, 12 runs |
 | Loop unity-gain frequency | | 0.66 to 1.78 MHz | same runs |
 | Bias start-up, worst | at most 1 us | 0.55 us (slow_cold) | bias_startup bench in CI, all corners |

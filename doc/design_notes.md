@@ -90,3 +90,11 @@ fallback. The frozen phase-A state leaves the idle section's TOP and well nodes 
 and leakage, which is the likely cause. The phase margins are 56.7 to 102 degrees at all corners, but an
 operating point with a settled node set is still to be shown.
 
+## Trapezoidal integration at the slow corner
+
+The trapezoidal method ran the typical corner about a quarter faster than gear, but at the slow corner it
+stopped the whole circuit with "timestep too small" 2.5 us into the pump bench, and one loop operating
+point (1.5 V, 10 uA) did not finish within 5 minutes in CI. The configuration therefore simulates with
+the gear method, which the slow-corner pump run passed beyond that point. The hand runs at the typical
+corner in the README used the trapezoidal method.
+
