@@ -96,7 +96,7 @@ meas tran t_band when band_err=0 fall=last from=$&t_en2
 let t_check = t_stop - 20n
 meas tran err_end find band_err at=$&t_check
 meas tran vout_peak max v(vout) from=$&t_en2 to=$&t_stop
-let settle_us = (t_band - t_en2) * 1e6 + 100 * (err_end > 0)
+let settle_us = (t_band - t_en2) * 1e6 + 100 * (err_end gt 0)
 let peak_pct = 100 * (vout_peak - target) / target
 print settle_us peak_pct
 

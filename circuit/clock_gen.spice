@@ -53,16 +53,19 @@ XRECHBN RECHB_N STATE_RECH CLK VDD VSS sg13g2_nand2_1
 XRECHB RECHB RECHB_N RUN_B VDD VSS sg13g2_nand2_1
 
 * Logic clock
-* CLKD follows CLK until B is released, so the search logic keeps a clock while EN is low and during the preset
-XCLKD CLKD CLK RECHB RUN_B VDD VSS sg13g2_mux2_1
+* CLKD follows CLK until B is released, so the search logic keeps a clock while EN is low and during the
+* preset; after that it rises with B's recharge, far from either pulse, and falls with CLK
+XCLKDN CLKD_N STATE_RECH RUN_B_N CLK VDD VSS sg13g2_o21ai_1
+XCLKD CLKD CLKD_N VDD VSS sg13g2_inv_1
 
 * Precharge
 XPREA PREA PULSE CLK PCEN RUN_A VDD VSS sg13g2_and4_1
 XPREB PREB PULSE CLK_N PCEN RUN_B VDD VSS sg13g2_and4_1
 
 * Strobe
-XSTRA STRA STROBE_EN CLK STATE RUN_A VDD VSS sg13g2_and4_1
-XSTRB STRB STROBE_EN CLK_N STATE_N RUN_B VDD VSS sg13g2_and4_1
+* each comparator decides at the end of its own section's pulse and holds until the other's ends
+XSTRA STRA STROBE_EN STATE VDD VSS sg13g2_and2_1
+XSTRB STRB STROBE_EN STATE_N VDD VSS sg13g2_and2_1
 
 * Wire loads, estimated
 C_CLK CLK VSS 3f

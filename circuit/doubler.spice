@@ -2,10 +2,11 @@
 
 * Calibration search in Icarus; ngspice links build/ by absolute path
 .model search_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/cal_search.vvp"]
-* Unknown outputs read as low, since a mid-rail level stalls the operating point. One input threshold
-* avoids unknown inputs, whose events stalled the time step at the enable edge.
+* Unknown outputs drive the boundary inverters high, so the blocks read them as low, since a mid-rail
+* level stalls the operating point. One input threshold avoids unknown inputs, whose events stalled the
+* time step at the enable edge.
 .model logic_in adc_bridge in_low={0.5*vdd} in_high={0.5*vdd}
-.model logic_out dac_bridge out_low=0 out_high={vdd} out_undef=0 t_rise=0.5n t_fall=0.5n
+.model logic_out dac_bridge out_low=0 out_high={vdd} out_undef={vdd} t_rise=0.5n t_fall=0.5n
 
 .subckt doubler VDD VSS VOUT VREF CLK EN SEL PCEN RST_N HOLD LOAD
 + CODE_IN5 CODE_IN4 CODE_IN3 CODE_IN2 CODE_IN1 CODE_IN0 DONE
@@ -50,32 +51,35 @@ xcout2 VOUT VSS cap_cmim w=25.7u l=25.7u
 cvout_wire VOUT VSS 60f
 
 * Supply decoupling under the MIM array, about 50 pF
-* Short fingers keep its channel resistance low, so it damps the supply feed at high frequency
-xdecap VSS VDD VSS VSS sg13_lv_nmos w=1600u l=2u ng=160 as=272p ad=272p ps=3.5m pd=3.5m
+* About 5 Ohm in series damps the ring of the 1 nH feed against the 50 pF (near 700 MHz), which
+* otherwise forces short time steps after every edge. A real MOS decap has an ESR of this order.
+xdecap_r VDD vdd_decap VSS rppd w=60u l=1u
+xdecap VSS vdd_decap VSS VSS sg13_lv_nmos w=1600u l=2u ng=160 as=272p ad=272p ps=3.5m pd=3.5m
 
 * Comparators, TOP against VOUT
 xcmp_a VDD VSS stra topa VOUT cmpa comparator
 xcmp_b VDD VSS strb topb VOUT cmpb comparator
-xbuf_ca cmpa_b cmpa VDD VSS sg13g2_buf_1
-xbuf_cb cmpb_b cmpb VDD VSS sg13g2_buf_1
+xinv_ca cmpa_n cmpa VDD VSS sg13g2_inv_1
+xinv_cb cmpb_n cmpb VDD VSS sg13g2_inv_1
 
 * Calibration search
 * RST_N, HOLD, LOAD and CODE_IN reach only the search logic, so they enter it directly
-aread [clkd RST_N en_b sel_b pcen_b HOLD LOAD CODE_IN5 CODE_IN4 CODE_IN3 CODE_IN2 CODE_IN1 CODE_IN0 cmpa_b cmpb_b]
+aread [clkd RST_N en_b sel_b pcen_b HOLD LOAD CODE_IN5 CODE_IN4 CODE_IN3 CODE_IN2 CODE_IN1 CODE_IN0 cmpa_n cmpb_n]
 + [d_clk d_rst d_en d_sel d_pcen d_hold d_load d_ci5 d_ci4 d_ci3 d_ci2 d_ci1 d_ci0 d_cmpa d_cmpb] logic_in
 asearch [d_clk d_rst d_en d_sel d_pcen d_hold d_load d_ci5 d_ci4 d_ci3 d_ci2 d_ci1 d_ci0 d_cmpa d_cmpb]
 + [d_code5 d_code4 d_code3 d_code2 d_code1 d_code0 d_strobe d_done] search_logic
 adrive [d_code5 d_code4 d_code3 d_code2 d_code1 d_code0 d_strobe d_done]
-+ [lc5 lc4 lc3 lc2 lc1 lc0 lstrobe ldone] logic_out
++ [lc5_n lc4_n lc3_n lc2_n lc1_n lc0_n lstrobe_n ldone_n] logic_out
 
 * Drive the analog blocks from kit cells
-xbuf_c5 code5 lc5 VDD VSS sg13g2_buf_1
-xbuf_c4 code4 lc4 VDD VSS sg13g2_buf_1
-xbuf_c3 code3 lc3 VDD VSS sg13g2_buf_1
-xbuf_c2 code2 lc2 VDD VSS sg13g2_buf_1
-xbuf_c1 code1 lc1 VDD VSS sg13g2_buf_1
-xbuf_c0 code0 lc0 VDD VSS sg13g2_buf_1
-xbuf_str strobe_en lstrobe VDD VSS sg13g2_buf_1
-xbuf_done DONE ldone VDD VSS sg13g2_buf_1
+* Inverters take the inverted levels of the co-simulation, which halves their devices against buffers
+xinv_c5 code5 lc5_n VDD VSS sg13g2_inv_1
+xinv_c4 code4 lc4_n VDD VSS sg13g2_inv_1
+xinv_c3 code3 lc3_n VDD VSS sg13g2_inv_1
+xinv_c2 code2 lc2_n VDD VSS sg13g2_inv_1
+xinv_c1 code1 lc1_n VDD VSS sg13g2_inv_1
+xinv_c0 code0 lc0_n VDD VSS sg13g2_inv_1
+xinv_str strobe_en lstrobe_n VDD VSS sg13g2_inv_1
+xinv_done DONE ldone_n VDD VSS sg13g2_inv_1
 
 .ends doubler

@@ -11,14 +11,16 @@ C_BIASP BIASP VSS 3f
 C_REFLOW REFLOW VSS 2f
 
 * Ramp current source
-* twelve times the reference device gives 3 uA, switched in only while PULSE is high
+* twelve times the reference device gives 3 uA, switched in while TRIG is high
+XTRIGINV TRIG_N TRIG VDD VSS sg13g2_inv_1
 XMSRC SOURCE BIASP VDD VDD sg13_lv_pmos w=3u l=2u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
-XMSW RAMP PULSE_N SOURCE VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMSW RAMP TRIG_N SOURCE VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 C_SOURCE SOURCE VSS 2f
+C_TRIG_N TRIG_N VSS 2f
 
 * Ramp reset
-* sized to empty the full bank well within the 100 ns re-arm time
-XMRST RAMP PULSE_N VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+* holds the bank empty while TRIG is low; sized to empty the full bank well within the 100 ns re-arm time
+XMRST RAMP TRIG_N VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 C_RAMP RAMP VSS 5f
 
 * Binary capacitor bank
@@ -51,19 +53,12 @@ C_TOP5 TOP5 VSS 1.8f
 * weak pull-up puts the trip point near the NMOS threshold and limits crossing current on slow ramps
 XMTHP THRESHOLD_N RAMP VDD VDD sg13_lv_pmos w=0.3u l=1u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XMTHN THRESHOLD_N RAMP VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XTHRESHOLD THRESHOLD THRESHOLD_N VDD VSS sg13g2_inv_1
 C_THRESHOLD_N THRESHOLD_N VSS 1f
-C_THRESHOLD THRESHOLD VSS 1f
 
-* Threshold hysteresis
-* a second pull-down joins once THRESHOLD rises, so the reset edge snaps even on the slowest ramp;
-* keep it weak: a minimum-length device here made ngspice stall at the snap
-XMHYST1 THRESHOLD_N THRESHOLD HYSTERESIS VSS sg13_lv_nmos w=0.15u l=0.5u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XMHYST2 HYSTERESIS RAMP VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-
-* Pulse flip-flop
-XRESET RESET_B THRESHOLD_N EN VDD VSS sg13g2_and2_1
-XPULSE PULSE PULSE_N TRIG VDD RESET_B VDD VSS sg13g2_dfrbp_1
-C_PULSE_N PULSE_N VSS 2f
+* Pulse
+* PULSE is TRIG until the ramp trips the threshold; TRIG falls once the clock generator has seen the
+* pulse end, and only then does the reset lift THRESHOLD_N again, so the gate cannot glitch. No flip-flop
+* and no hysteresis loop: every node is driven at all times.
+XPULSE PULSE TRIG THRESHOLD_N VDD VSS sg13g2_and2_1
 
 .ends pulse_gen

@@ -1,11 +1,15 @@
 // Co-simulation wrapper of the calibration search
 `timescale 1ns / 1ps
 
-// One input vector and one output vector keep the d_cosim port order fixed
+// One input vector and one output vector keep the d_cosim port order fixed.
+// The comparator outputs arrive through kit inverters, and the code, strobe and done leave through
+// them, so both vectors carry inverted levels there.
 module cal_search_cosim (
     input  logic [14:0] pins_in,
     output logic [7:0]  pins_out
 );
+
+  logic [7:0] outputs;
 
   cal_search search (
       .clk      (pins_in[14]),
@@ -16,11 +20,14 @@ module cal_search_cosim (
       .hold     (pins_in[9]),
       .load     (pins_in[8]),
       .code_in  (pins_in[7:2]),
-      .cmp_a    (pins_in[1]),
-      .cmp_b    (pins_in[0]),
-      .code     (pins_out[7:2]),
-      .strobe_en(pins_out[1]),
-      .done     (pins_out[0])
+      .cmp_a    (~pins_in[1]),
+      .cmp_b    (~pins_in[0]),
+      .code     (outputs[7:2]),
+      .strobe_en(outputs[1]),
+      .done     (outputs[0])
   );
+
+  // Invert the outputs for the boundary inverters
+  assign pins_out = ~outputs;
 
 endmodule
