@@ -16,18 +16,12 @@ build/cal_search.vvp: rtl/cal_search.sv rtl/cal_search_cosim.sv
 	iverilog -g2012 -o $@ $^
 
 # Run the pump bench at one corner and one condition
-# The configuration stops a whole-circuit run after 5 minutes to keep CI short, so this copy gives
-# each run 90 minutes; the copy is generated into build/ and changes nothing else.
 FCLK ?= 2e6
 TARGET ?= 1.8
 ILOAD ?= 1e-5
 
-build/sim.toml: $(CONFIG)
-	@mkdir -p build
-	sed 's/^minutes = 5$$/minutes = 90/' $< > $@
-
-sim: all build/sim.toml
-	signoff sim build/sim.toml pump --corner $(CORNER) --samples 0 --at fclk=$(FCLK) --at target=$(TARGET) --at iload=$(ILOAD) --out build/sim
+sim: all
+	signoff sim $(CONFIG) pump --corner $(CORNER) --samples 0 --at fclk=$(FCLK) --at target=$(TARGET) --at iload=$(ILOAD) --out build/sim
 
 # Run the tests of the project's own code
 test: all

@@ -22,8 +22,8 @@ of the work that will cover it and stands on the pending list until then.
      - blocker
      - The pump bench runs the search first and times the second enable with the code that the search
        found at the same corner, target and clock.
-     - ``startup_time`` rows (``pump.settle_us``) at every corner, open while a whole-circuit run
-       exceeds the CI time. The run with code 32 against the searched code is planned.
+     - ``startup_time`` rows (``pump.settle_us``) at every corner, open while whole-circuit runs stop
+       early (DR17). The run with code 32 against the searched code is planned.
    * - DR2
      - Reading bit 5 after 8 periods, before VOUT has settled, ends the search several LSB low at 4 MHz.
      - blocker
@@ -131,3 +131,19 @@ of the work that will cover it and stands on the pending list until then.
        least 80 ns from any pulse.
      - ``clkd_to_pulse_ns`` of the sequence bench, 111 ns at the typical corner and 4 MHz (run by hand;
        the bench has no row). A constraint on the CODE path in the flow is planned with the flow.
+   * - DR17
+     - A pump run cost about 23 s of one thread per period, so CI stopped every whole-circuit run and no
+       transient row had a figure; looser tolerances stopped the runs with "timestep too small".
+     - blocker
+     - Fewer devices (551 to 483 MOSFETs: a one-shot without flip-flop or hysteresis loop, smaller clock
+       gates, inverters at the co-simulation boundary), a damped supply decoupling, reltol 3e-4. Still
+       13 to 15 s a period, and about half of the whole runs stop at a slow node crossing an inverter
+       threshold; open.
+     - Design notes, "Simulation time of the whole circuit, second round"; ``.ci/run`` prints the
+       analysis time of every run; ``cpu_budget`` on the pending list.
+   * - DR25
+     - The pump bench never printed ``settle_us``: ngspice read the ``>`` in a ``let`` as output
+       redirection.
+     - blocker
+     - ``gt`` in place of ``>``; no other bench has a comparison inside a ``let``.
+     - ``startup_time`` rows (``pump.settle_us``) in every pump run that finishes.

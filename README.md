@@ -28,37 +28,32 @@ ngspice through d_cosim and Icarus Verilog, with kit standard cells at its bound
 ## Results
 
 Only `SIGNOFF PASS` from `signoff run` signs the design off; the table shows where the design stands.
-Each figure names the run that made it. All of them come from the schematic (no block is drawn yet). The
-configuration simulates with the gear method at reltol 1e-4; the hand runs at the typical corner used the
-trapezoidal method at the same tolerance, which is faster there but hung one loop operating point at the
-slow corner.
+Each figure names the run that made it. All of them come from the schematic (no block is drawn yet).
+The configuration simulates with the gear method at reltol 3e-4. "Hand run" means `signoff sim` of the
+named bench and condition with one thread, outside CI, on the circuit as committed; CI prints the same
+figures for every condition in `build/signoff/doubler/`.
 
 | Figure | Limit | Result | Run |
 |---|---|---|---|
-| Output error, tt, 2 MHz, 1.8 V, 10 uA | within 3 % | -0.056 % | pump bench by hand at tt (one run, 25 CPU-minutes) |
-| Ripple, same condition | at most 25 mV | 16.1 mV | same run |
-| Start-up with the held code, same condition | at most 5 us | 4.4 us | same run, from the time VOUT last entered the 2 % band |
-| Supply current, same condition | (90 uA at 1.5 V) | 43.0 uA | same run |
-| Ripple reduction against PCEN low, same condition | at least 30 % | 86 % (16.1 mV against 115.6 mV) | reduction bench by hand at tt (21 CPU-minutes) |
-| Searched code and search time, same condition | 40 periods | code 9 in 35.5 periods | same run |
-| Mirror headroom, VCASC kick, window drift | own rows | 480 mV, 7.9 mV, 0.003 mV | same run |
-| Output error, tt, 4 MHz, 1.5 V, 10 uA | within 3 % | -0.054 % | pump bench by hand at tt (27 CPU-minutes) |
-| Ripple, same condition | at most 25 mV | 13.0 mV | same run |
-| Supply current, same condition | at most 90 uA | 51.0 uA | same run |
-| Start-up with the held code, same condition | at most 5 us | 5.0 us, at the limit | same run, from the time VOUT last entered the 2 % band |
-| Searched code, lowest BOT, same condition | own row, -300 mV | code 0, -303 mV, unmet | same run |
-| TOP above VOUT after the preset | own row, 300 mV | 1191 mV, unmet | same run |
-| Lowest BOT | own row, -300 mV | -297 mV | same run |
-| Thin-oxide stress at an EN toggle | own row, 100 % of VDD | 132 %, unmet | enable-toggle bench by hand at tt, gear method (14 CPU-minutes) |
-| Loop phase margin, worst | at least 50 deg | 56.7 deg (fast_hot, 1.5 V, 1 uA) | loop bench in CI, all corners, 12 runs |
-| Loop unity-gain frequency | | 0.66 to 1.78 MHz | same runs |
-| Bias start-up, worst | at most 1 us | 0.55 us (slow_cold) | bias_startup bench in CI, all corners |
+| Output error, tt, 2 MHz, 1.8 V, 10 uA | within 3 % | -0.057 % | pump bench, hand run at tt (986 s of one thread) |
+| Ripple, same condition | at most 25 mV | 20.2 mV | same run |
+| Searched code and search time, same condition | 40 periods | code 10 in 36.5 periods | same run |
+| Supply current, same condition | (90 uA at 1.5 V) | 42.6 uA | same run |
+| Mirror headroom, VCASC kick, window drift | own rows | 478 mV, 8.4 mV, 0.005 mV | same run |
+| TOP above VOUT after the preset, lowest BOT | own rows, 300 mV and -300 mV | 1073 mV and -301.5 mV, both unmet | same run |
+| Output error, fast_hot, 4 MHz, 1.8 V, 1 uA | within 3 % | 0.088 % | pump bench, hand run at fast_hot (1161 s of one thread) |
+| Ripple, same condition | at most 25 mV | 8.7 mV | same run |
+| Pump bench, slow_cold, 2 MHz, 1.8 V, 10 uA | | no figure: the run stops at 1.759 us with "timestep too small" | hand run at slow_cold |
+| Pump bench, tt, 4 MHz, 1.5 V, 10 uA | | no figure: the run stops at 2.893 us with "timestep too small" | hand run at tt |
+| Loop phase margin, worst | at least 50 deg | 56.7 deg (fast_hot, 1.5 V, 1 uA) | loop bench in CI, all corners, 12 runs (first landing) |
+| Bias start-up, worst | at most 1 us | 0.55 us (slow_cold) | bias_startup bench in CI, all corners (first landing) |
 | Calibration search, Icarus | within 1 LSB in 42 periods | 0 failures in 25 checks | `tests/cal_search_tb.sv` in CI |
 
-The whole-circuit rows are open. A run of the pump bench costs about 25 minutes of one thread, so CI
-stops each one after 5 minutes and those rows carry no CI figure. `signoff/pending` lists every open row
-and every part not built yet, with its reason. `doc/design_notes.md` records each design failure and
-`doc/design_review.rst` the review cases with the run that covers each.
+A whole pump run costs 13 to 15 s of one thread per switching period against the budget of 3 s, and
+about half of the whole-circuit runs stop early with "timestep too small" at a slow node crossing an
+inverter threshold; `doc/design_notes.md` (simulation time, second round) records the measurements and
+the diagnosis so far. `signoff/pending` lists every open row and every part not built yet, with its
+reason, and `doc/design_review.rst` the review cases with the run that covers each.
 
 ## Set-up and use
 
@@ -74,10 +69,10 @@ make sim      # build the search logic, run the pump bench at the typical corner
 make check    # what CI runs: the tests of the project's own code, then signoff run
 ```
 
-`make sim` runs one condition of the pump bench to the end (about half an hour of one thread); choose it
-with `CORNER`, `FCLK`, `TARGET` and `ILOAD`, for example `make sim CORNER=slow_cold FCLK=4e6`. The
-configuration itself stops a whole-circuit run after 5 minutes, so `make sim` runs a copy of it with a
-longer limit.
+`make sim` runs one condition of the pump bench to the end (about 17 minutes of one thread at the typical
+corner); choose it with `CORNER`, `FCLK`, `TARGET` and `ILOAD`, for example
+`make sim CORNER=slow_cold FCLK=4e6`. `make check` runs about 40 whole-circuit runs; on 8 cores it takes
+about an hour or more.
 
 ## Layout of the repository
 

@@ -49,9 +49,12 @@ enable. CLKD now follows CLK until section B is released and follows RECH_B afte
 To let the whole circuit run at a looser tolerance, the regenerative threshold of the one-shot was
 replaced by a plain inverter, with the ramp reset by TRIG instead of PULSE. The slow reset edge then
 stalled the time step at the end of a precharge pulse ("timestep too small" at 4.0 us in the pump bench at
-the typical corner, reltol 1e-4), so the one-shot keeps its regenerative threshold with a weak hysteresis
-device. At reltol 1e-3 the whole circuit still stops at the end of the first precharge pulse; the cause
-was not found, so every run keeps reltol 1e-4.
+the typical corner, reltol 1e-4), so the one-shot first kept its regenerative threshold with a weak
+hysteresis device. The one-shot has since been rebuilt without a flip-flop or a hysteresis loop (see
+"Simulation time of the whole circuit, second round"): TRIG gates both the ramp source and the reset,
+and PULSE is TRIG and the threshold. That version runs the first 10 periods of the pump bench at the
+typical corner at reltol 1e-4 and 3e-4, but whole runs at other conditions still stop at a threshold
+crossing (same section).
 
 ## Unknown search inputs stalled the time step
 
@@ -70,18 +73,92 @@ about 85 s of one thread at reltol 1e-4. Looser settings (reltol 3e-4 with itl4 
 "timestep too small" at the first transfers.
 
 A whole pump run at the typical corner (2 MHz, 1.8 V, 10 uA, 64 periods) then took about 25 minutes of
-one thread, about 23 s a period against the 4 s budget. CI runs about 40 whole-circuit runs, so it stops
-each after 5 minutes and the rows that rest on them stay open. Most of the remaining time goes into the
+one thread, about 23 s a period against the 4 s budget. CI runs about 40 whole-circuit runs, so the first
+landing stopped each after 5 minutes and the rows that rest on them stayed open. Most of the remaining time goes into the
 switching bursts after each clock edge, where every standard-cell transition forces short steps at
 reltol 1e-4. A leaner clock generator and one-shot, and a cause for the failures at reltol 1e-3, are
 the way to close this.
 
-## Thin-oxide stress inside the one-shot's flip-flop
+## Simulation time of the whole circuit, second round
 
-The enable-toggle bench at the typical corner (hand run, schematic) found 1.58 V across a thin-oxide
-device, 132 % of VDD. It is the stack node net9 of the kit flip-flop in the one-shot, which the falling
-reset couples 0.3 V below VSS when EN falls. No node of the power stage or the divider came close. The
-row stays open.
+Every figure below comes from the pump bench on the schematic at 2 MHz, 1.8 V, 10 uA, run by
+`signoff sim` with one thread in a scratch copy whose deck stops 10 periods after EN and prints
+`rusage all` (the first 10 periods hold the cold start and are the dearest part of a run).
+
+| State | MOSFETs | Accepted points | Rejected | Newton iterations | Analysis time |
+|---|---|---|---|---|---|
+| first cut as landed, reltol 1e-4 (figures of the design review, DR17) | 551 | 1,800 to 2,400 a period | 30 % | 4.4 a point | 330 s |
+| supply decap with about 5 Ohm of rppd in series, inverters instead of buffers at the co-simulation boundary, reltol 1e-4 | not counted | 19,311 | 7,731 | 90,921 | 270 s |
+| one-shot of 21 devices instead of 57, and2 strobes and an o21ai logic clock in the clock generator, reltol 1e-4 | 483 | 17,662 | 6,973 | 81,906 | 224.5 s |
+| same circuit, reltol 3e-4 | 483 | 12,448 | 4,887 | 59,442 | 154 to 169 s |
+
+Over the 8 periods after the preset the last state takes about 1,260 accepted points a period, 4.8
+Newton iterations a point and 2.5 ms an iteration (89 % of it device evaluation); the points sit in the
+5 ns after each CLK edge and 15 to 30 ns after it (pulse end, transfer and recharge).
+
+Whole runs at reltol 3e-4 (64 periods at 2 MHz, 84 at 4 MHz, with 6 to 8 such runs sharing the 8
+cores):
+
+| Run | Result | Analysis time | Per period |
+|---|---|---|---|
+| tt, 2 MHz, 1.8 V, 10 uA | finished: error -0.057 %, ripple 20.2 mV, code 10 in 36.5 periods | 986 s (16.5 min wall) | 14.9 s |
+| fast_hot, 4 MHz, 1.8 V, 1 uA | finished: error 0.088 %, ripple 8.7 mV, code 13 in 36.6 periods | 1,161 s (19.4 min wall) | 13.2 s |
+| slow_cold, 2 MHz, 1.8 V, 10 uA | stopped at 1.759 us, "timestep too small" | | |
+| tt, 4 MHz, 1.5 V, 10 uA | stopped at 2.893 us, "timestep too small" | | |
+
+The budget of 3 s a period at tt (4.5 s at the other corners) is missed by about five times, and the
+whole CI cannot stay within its CPU budget; `signoff/pending` keeps the budget open with these figures.
+Each whole-circuit run may take 29 minutes, 1.5 times the slowest finished run.
+
+Looser settings stop early. At reltol 3e-4 the first 10 periods stop with "timestep too small" with
+`set xtrtol=2` (2.52 us), with `abstol=1e-10 vntol=1e-5` (4.50 us), with `vntol=1e-4 abstol=1e-9`
+(3.77 us), with `chgtol=1e-13` (3.02 us) and without the bench's supply inductor (3.77 us). `itl4=30` and
+`gmin=1e-11` change the count of iterations by less than 1 %. Gear of order 1 (`maxord=1`) ran the
+slow_cold run past its stop (stopped by hand at 2.8 us), but took 1,143 s and 63,960 points over the
+first 10 periods at tt, seven times order 2.
+
+The stops were traced in hand runs of the signoff deck with every node saved:
+
+- Each stop sits where a slow node crosses an inverter threshold: the one-shot's ramp at the weak
+  threshold stage (slow_cold at 1.759 us, tt at 2.518 us with `xtrtol=2`, tt at 3.769 us without the
+  supply inductor) or, once that one is moved, an RC delay of the clock generator at its output
+  inverter. The step before the stop is 0.3 to 1.4 ns long.
+- With the co-simulation and its bridges replaced by fixed levels (no XSPICE device, trtol 1 set by
+  hand), the slow_cold run stops at the same instant, so the XSPICE devices are not the cause; with
+  trtol 7 it stops 9 ns earlier, at the CLK edge.
+- In diagnosis copies only: a behavioural source in place of the threshold stage, or in place of the
+  and2 after it, lets that run reach 6 us; plain capacitors in place of the kit MIM bank move the stop
+  to the RC delay of the transfer edge (4.76 us), and plain capacitors there too move it to the trigger
+  delay (3.51 us); a 10 kOhm rppd between the ramp and the threshold stage moves it to 2.01 us; two
+  restoring inverters between the threshold stage and the and2 let the run without co-simulation
+  reach 6 us, but the run with the search stops at 3.53 us, again at the threshold. A kit inv_1 or a
+  rhigh pull-up as the threshold stage stops at trtol 7 as well.
+
+A step ceiling of 1 ns instead of the bench's 5 ns let both stopped runs reach 6 us (slow_cold, 2 MHz:
+184 s; tt, 4 MHz, 1.5 V: 362 s), but a ceiling of 0.5 ns stops at slow_cold at the same 1.759 us, and
+`itl4=100` does not help either, so no setting is shown to remove the stops. With the truncation
+error left without effect (trtol 1000, without co-simulation), the slow_cold run stops at
+1.258 us after steps of 0.3 to 1.4 ns across the trigger edge: Newton fails there and every shorter
+retry fails too, which points at the iteration rather than at the truncation error. The cause is not
+found. The rows that rest on a stopped run have no figure and stay in `signoff/pending`.
+
+## One-shot width spreads with the corner
+
+The sequence bench (clock generator and one-shot, hand runs by `signoff sim` in a scratch copy) gave
+pulses of 1.93, 6.68, 14.57, 15.27 and 29.45 ns at codes 0, 12, 31, 32 and 63 at the typical corner, and
+0.89 to 13.2 ns at fast_hot. At slow_cold the pulse of code 63 did not end within the bench's window
+(more than about 55 ns), so the bench reported no width there. The ramp current comes from a rhigh
+reference whose spread moves every width; the corner work keeps this open.
+
+## Thin-oxide stress inside a flip-flop
+
+The enable-toggle bench at the typical corner (hand run, schematic) first found 1.58 V across a
+thin-oxide device, 132 % of VDD, at the stack node net9 of the kit flip-flop in the one-shot, which the
+falling reset coupled 0.3 V below VSS when EN fell. The one-shot no longer has a flip-flop, and the same
+bench (hand runs by `signoff sim`, reltol 3e-4) now finds 1.551 V (129 %) at the typical corner and
+1.619 V (123 %) at fast_hot, both in device xn5 of the clock generator's RUN_A flip-flop 2 ns after EN
+falls; at slow_cold the run stops at 4.03 us with "timestep too small". No node of the power stage or
+the divider came close. The row stays open.
 
 ## Loop bench operating point
 
