@@ -51,8 +51,9 @@ xcout2 VOUT VSS cap_cmim w=25.7u l=25.7u
 cvout_wire VOUT VSS 60f
 
 * Supply decoupling under the MIM array, about 50 pF
-* About 5 Ohm in series damps the ring of the 1 nH feed against the 50 pF (near 700 MHz), which
-* otherwise forces short time steps after every edge. A real MOS decap has an ESR of this order.
+* About 5 Ohm of rppd in series damps the ring of the 1 nH feed against the 50 pF (near 700 MHz), which
+* otherwise forces short time steps after every edge; the decap still holds VDD against edges of 1 ns
+* (5 Ohm times 50 pF is 0.25 ns). The device's own channel adds roughly 1 Ohm (estimate).
 xdecap_r VDD vdd_decap VSS rppd w=60u l=1u
 xdecap VSS vdd_decap VSS VSS sg13_lv_nmos w=1600u l=2u ng=160 as=272p ad=272p ps=3.5m pd=3.5m
 

@@ -28,32 +28,36 @@ ngspice through d_cosim and Icarus Verilog, with kit standard cells at its bound
 ## Results
 
 Only `SIGNOFF PASS` from `signoff run` signs the design off; the table shows where the design stands.
-Each figure names the run that made it. All of them come from the schematic (no block is drawn yet).
-The configuration simulates with the gear method at reltol 3e-4. "Hand run" means `signoff sim` of the
-named bench and condition with one thread, outside CI, on the circuit as committed; CI prints the same
-figures for every condition in `build/signoff/doubler/`.
+All figures come from the schematic (no block is drawn yet), simulated with the gear method at reltol
+3e-4. "CI run" is `.ci/run` on a clean clone of commit 0de482e (SIGNOFF OPEN, 53 minutes of wall time on
+8 cores, 345 CPU-minutes of analysis); its table is `build/signoff/doubler/spec/table.md`. A range covers
+the 14 of the 32 pump runs that finished: every typical and fast_hot condition except tt, 1.5 V, 10 uA at
+both clocks. Every slow_cold run stops early (see below).
 
 | Figure | Limit | Result | Run |
 |---|---|---|---|
-| Output error, tt, 2 MHz, 1.8 V, 10 uA | within 3 % | -0.057 % | pump bench, hand run at tt (986 s of one thread) |
-| Ripple, same condition | at most 25 mV | 20.2 mV | same run |
-| Searched code and search time, same condition | 40 periods | code 10 in 36.5 periods | same run |
-| Supply current, same condition | (90 uA at 1.5 V) | 42.6 uA | same run |
-| Mirror headroom, VCASC kick, window drift | own rows | 478 mV, 8.4 mV, 0.005 mV | same run |
-| TOP above VOUT after the preset, lowest BOT | own rows, 300 mV and -300 mV | 1073 mV and -301.5 mV, both unmet | same run |
-| Output error, fast_hot, 4 MHz, 1.8 V, 1 uA | within 3 % | 0.088 % | pump bench, hand run at fast_hot (1161 s of one thread) |
-| Ripple, same condition | at most 25 mV | 8.7 mV | same run |
-| Pump bench, slow_cold, 2 MHz, 1.8 V, 10 uA | | no figure: the run stops at 1.759 us with "timestep too small" | hand run at slow_cold |
-| Pump bench, tt, 4 MHz, 1.5 V, 10 uA | | no figure: the run stops at 2.893 us with "timestep too small" | hand run at tt |
-| Loop phase margin, worst | at least 50 deg | 56.7 deg (fast_hot, 1.5 V, 1 uA) | loop bench in CI, all corners, 12 runs (first landing) |
-| Bias start-up, worst | at most 1 us | 0.55 us (slow_cold) | bias_startup bench in CI, all corners (first landing) |
-| Calibration search, Icarus | within 1 LSB in 42 periods | 0 failures in 25 checks | `tests/cal_search_tb.sv` in CI |
+| Output error, tt, 2 MHz, 1.8 V, 10 uA | within 3 % | -0.057 %, met | CI run, pump bench (row `function_typical`) |
+| Output error, finished runs | within 3 % | -0.065 to 0.141 % | CI run, pump bench |
+| Ripple, finished runs | at most 25 mV | 3.6 to 20.2 mV (worst at tt, 2 MHz, 1.8 V, 10 uA) | CI run, pump bench |
+| Start-up with the held code, finished runs | at most 5 us | 2.19 to 4.52 us | CI run, pump bench |
+| Supply current at 1.5 V, 10 uA | at most 90 uA | 60.2 uA (2 MHz) and 70.5 uA (4 MHz) at fast_hot; the tt runs stopped | CI run, pump bench |
+| Ripple reduction against PCEN low, tt, 10 uA, 1.8 V | at least 30 % | 82.5 % (2 MHz), 86.7 % (4 MHz); the 1.5 V runs stopped | CI run, reduction bench |
+| Search time, finished runs | at most 40 periods | 36.5 to 36.6 periods | CI run, pump bench |
+| Peak after the held-code enable, finished runs | at most 3 % above target | 1.0 % | CI run, pump bench |
+| Mirror headroom, VCASC kick, window drift, off-state residue | own rows | at least 478 mV; at most 10.9 mV, 0.092 mV, 0.79 mV | CI run, pump bench |
+| TOP above VOUT after the preset | own row, 300 mV | 634 to 1124 mV, unmet | CI run, pump bench |
+| Lowest BOT | own row, -300 mV | -301.5 mV at tt, 2 MHz, 1.8 V, 10 uA, unmet; -295 mV or higher elsewhere | CI run, pump bench |
+| Thin-oxide stress at an EN toggle | own row, 100 % of VDD | 129 % (tt), 123 % (fast_hot), unmet; slow_cold stopped | CI run, enable-toggle bench |
+| Loop phase margin, worst | at least 50 deg | 56.7 deg (fast_hot, 1.5 V, 1 uA) | CI run, loop bench, 12 runs |
+| Bias start-up, worst | at most 1 us | 0.55 us (slow_cold) | CI run, bias_startup bench |
+| Calibration search, Icarus | within 1 LSB in 42 periods | 0 failures in 25 checks | CI run, `tests/cal_search_tb.sv` |
 
-A whole pump run costs 13 to 15 s of one thread per switching period against the budget of 3 s, and
-about half of the whole-circuit runs stop early with "timestep too small" at a slow node crossing an
-inverter threshold; `doc/design_notes.md` (simulation time, second round) records the measurements and
-the diagnosis so far. `signoff/pending` lists every open row and every part not built yet, with its
-reason, and `doc/design_review.rst` the review cases with the run that covers each.
+A whole pump run costs 14 to 17 s of one thread per switching period against the budget of 3 s at tt
+and 4.5 s elsewhere. All 16 slow_cold runs (mismatch samples included) and the two tt runs at 1.5 V,
+10 uA stop with "timestep too small" where a slow node crosses an inverter threshold, so their rows have
+no figure; `doc/design_notes.md` (simulation time, second round) records the measurements and the
+diagnosis so far. `signoff/pending` lists every open row and every part not built yet, with its reason,
+and `doc/design_review.rst` the review cases with the run that covers each.
 
 ## Set-up and use
 

@@ -101,14 +101,20 @@ cores):
 
 | Run | Result | Analysis time | Per period |
 |---|---|---|---|
-| tt, 2 MHz, 1.8 V, 10 uA | finished: error -0.057 %, ripple 20.2 mV, code 10 in 36.5 periods | 986 s (16.5 min wall) | 14.9 s |
-| fast_hot, 4 MHz, 1.8 V, 1 uA | finished: error 0.088 %, ripple 8.7 mV, code 13 in 36.6 periods | 1,161 s (19.4 min wall) | 13.2 s |
+| tt, 2 MHz, 1.8 V, 10 uA | finished: error -0.057 %, ripple 20.2 mV, code 10 in 36.5 periods | 986 s (16.5 min wall) | 15.4 s |
+| fast_hot, 4 MHz, 1.8 V, 1 uA | finished: error 0.088 %, ripple 8.7 mV, code 13 in 36.6 periods | 1,161 s (19.4 min wall) | 13.8 s |
 | slow_cold, 2 MHz, 1.8 V, 10 uA | stopped at 1.759 us, "timestep too small" | | |
 | tt, 4 MHz, 1.5 V, 10 uA | stopped at 2.893 us, "timestep too small" | | |
 
-The budget of 3 s a period at tt (4.5 s at the other corners) is missed by about five times, and the
-whole CI cannot stay within its CPU budget; `signoff/pending` keeps the budget open with these figures.
-Each whole-circuit run may take 29 minutes, 1.5 times the slowest finished run.
+The CI run of commit 0de482e (`.ci/run` on a clean clone, 8 runs at a time on 8 cores) confirms this:
+the pump runs that finished took 950 to 1,352 s of analysis (14.8 to 17.0 s a period over 64 periods at 2 MHz,
+13.7 to 16.1 s over 84 periods at 4 MHz), all 16 slow_cold runs stopped between 1.26 and 4.03 us, the tt runs at 1.5 V, 10 uA
+stopped at 8.77 us (2 MHz) and 2.89 us (4 MHz), and the whole run took 345 CPU-minutes of analysis
+and 53 minutes of wall time. The budget of 3 s a period at tt (4.5 s at the other corners) is missed by
+about five times, and the whole CI is over its CPU budget even with 18 of its 32 pump runs stopping
+early; `signoff/pending` keeps the budget open with these figures. The three recorded attempts on the
+cost are the rows of the table above after the first; the fourth, a sharper threshold edge in the
+one-shot, is among the diagnosis copies below and did not remove the stops.
 
 Looser settings stop early. At reltol 3e-4 the first 10 periods stop with "timestep too small" with
 `set xtrtol=2` (2.52 us), with `abstol=1e-10 vntol=1e-5` (4.50 us), with `vntol=1e-4 abstol=1e-9`
@@ -139,8 +145,12 @@ A step ceiling of 1 ns instead of the bench's 5 ns let both stopped runs reach 6
 `itl4=100` does not help either, so no setting is shown to remove the stops. With the truncation
 error left without effect (trtol 1000, without co-simulation), the slow_cold run stops at
 1.258 us after steps of 0.3 to 1.4 ns across the trigger edge: Newton fails there and every shorter
-retry fails too, which points at the iteration rather than at the truncation error. The cause is not
-found. The rows that rest on a stopped run have no figure and stay in `signoff/pending`.
+retry fails too, which points at the iteration rather than at the truncation error. A reading of one
+stored version of ngspice's OSDI interface (the kit's PSP and r3_cmc models load through it; the
+version is not known to be ngspice 45's) fits this: it evaluates each device at the last Newton
+iterate, with no predictor from the accepted time points, and has no device convergence test, so a
+step that diverges leaves every shorter retry starting from the diverged iterate, and ngspice has no
+device to name ("cause unrecorded"). This was read, not tested, and the cause is not confirmed. The rows that rest on a stopped run have no figure and stay in `signoff/pending`.
 
 ## One-shot width spreads with the corner
 
