@@ -54,8 +54,8 @@ both clocks. Every slow_cold run stops early (see below).
 
 A whole pump run costs 14 to 17 s of one thread per switching period against the budget of 3 s at tt
 and 4.5 s elsewhere. All 16 slow_cold runs (mismatch samples included) and the two tt runs at 1.5 V,
-10 uA stop with "timestep too small" where a slow node crosses an inverter threshold, so their rows have
-no figure; `doc/design_notes.md` (simulation time, second round) records the measurements and the
+10 uA stop with "timestep too small" (the stops traced by hand sit where a slow node crosses an inverter
+threshold), so their rows have no figure; `doc/design_notes.md` (simulation time, second round) records the measurements and the
 diagnosis so far. `signoff/pending` lists every open row and every part not built yet, with its reason,
 and `doc/design_review.rst` the review cases with the run that covers each.
 
