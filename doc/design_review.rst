@@ -137,8 +137,8 @@ of the work that will cover it and stands on the pending list until then.
      - blocker
      - Fewer devices (551 to 483 MOSFETs: a one-shot without flip-flop or hysteresis loop, smaller clock
        gates, inverters at the co-simulation boundary), a damped supply decoupling, reltol 3e-4. Still
-       14 to 17 s a period, and 18 of the 32 pump runs in CI stop at a slow node crossing an inverter
-       threshold; open.
+       14 to 17 s a period, and 18 of the 32 pump runs in CI stop with "timestep too small" (those
+       traced by hand at a slow node crossing an inverter threshold); open.
      - Design notes, "Simulation time of the whole circuit, second round"; ``.ci/run`` prints the
        analysis time of every run; ``cpu_budget`` on the pending list.
    * - DR25
