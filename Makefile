@@ -4,7 +4,7 @@ PYTHON ?= python3
 CONFIG := signoff/doubler.toml
 CORNER ?= tt
 
-.PHONY: all rtl sim test check clean
+.PHONY: all rtl layout sim test check clean
 
 all: rtl
 
@@ -14,6 +14,16 @@ rtl: build/cal_search.vvp
 build/cal_search.vvp: rtl/cal_search.sv rtl/cal_search_cosim.sv
 	@mkdir -p build
 	iverilog -g2012 -o $@ $^
+
+# Draw the flying pair from the kit's device generators
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+
+layout: build/layout/flying_pair.gds
+
+build/layout/flying_pair.gds: layout/flying_pair.tcl
+	@mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< $@ > build/layout/magic.log 2>&1 || (tail -20 build/layout/magic.log; exit 1)
+	@test -s $@ || (echo "no GDS written, see build/layout/magic.log"; exit 1)
 
 # Run the pump bench at one corner and one condition
 FCLK ?= 2e6

@@ -7,18 +7,6 @@
 * Flying capacitor, 30 units of 30 x 30 um
 XCA TOPA BOTA cap_cmim w=30u l=30u m=30
 
-* Plate parasitics, estimated
-* 27000 um2 of plate, bottom at 0.01 fF/um2 and top at 0.005 fF/um2
-CPBA BOTA VSS 270f
-CPTA TOPA VSS 135f
-
-* Wire loads, estimated
-CWBA BOTA VSS 20f
-CWTA TOPA VSS 20f
-CWWA WELLA VSS 60f
-CWGA CASCGA VSS 5f
-CWPA PRESRCA VSS 5f
-
 * Recharge switches
 * SW1 sits with its n-well at VOUT during recharge; 200u keeps it near 550 Ohm at slow_cold with that back bias
 XSW1A TOPA G1A VDD WELLA sg13_hv_pmos w=200u l=0.4u ng=20 as=41p ad=38p ps=228.2u pd=207.6u
@@ -36,7 +24,6 @@ XWS2A WELLA TOPA VOUT WELLA sg13_hv_pmos w=4u l=0.4u ng=1 as=1.36p ad=1.36p ps=8
 * Hold the well against the SW1 gate swing while TOP and VOUT are within a threshold of each other,
 * when both well switch devices are off and the well would drop below the p+ diffusions.
 XCWA WELLA VSS cap_cmim w=15u l=15u
-CPWA WELLA VSS 1.1f
 
 * Steering cascode
 XCASA BOTA CASCGA MID VDD sg13_lv_pmos w=40u l=0.5u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u
@@ -57,17 +44,6 @@ XPRWA BOTA PRENA PRESRCA VDD sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps
 * Flying capacitor, 30 units of 30 x 30 um
 XCB TOPB BOTB cap_cmim w=30u l=30u m=30
 
-* Plate parasitics, estimated
-CPBB BOTB VSS 270f
-CPTB TOPB VSS 135f
-
-* Wire loads, estimated
-CWBB BOTB VSS 20f
-CWTB TOPB VSS 20f
-CWWB WELLB VSS 60f
-CWGB CASCGB VSS 5f
-CWPB PRESRCB VSS 5f
-
 * Recharge switches
 XSW1B TOPB G1B VDD WELLB sg13_hv_pmos w=200u l=0.4u ng=20 as=41p ad=38p ps=228.2u pd=207.6u
 XSW2B BOTB RECHB VSS VSS sg13_lv_nmos w=20u l=0.13u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u
@@ -79,7 +55,6 @@ XSW4B VOUT G4B TOPB WELLB sg13_hv_pmos w=8u l=0.4u ng=1 as=2.72p ad=2.72p ps=16.
 XWS1B WELLB VOUT TOPB WELLB sg13_hv_pmos w=4u l=0.4u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XWS2B WELLB TOPB VOUT WELLB sg13_hv_pmos w=4u l=0.4u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XCWB WELLB VSS cap_cmim w=15u l=15u
-CPWB WELLB VSS 1.1f
 
 * Steering cascode
 XCASB BOTB CASCGB MID VDD sg13_lv_pmos w=40u l=0.5u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u
