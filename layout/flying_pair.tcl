@@ -77,20 +77,45 @@ proc place {cell x y} {
 }
 
 # Transistor with its terminals brought out to riser points
+proc mos_cell {type total l nf} {
+    set w [expr {$total / double($nf)}]
+    if {$w < 1.0} {
+        # A finger under 1 um leaves too little metal on its contacts beside a gate or guard ring,
+        # so it is drawn bare and gets its body from the neighbouring well.
+        return [magic::gencell_makecell sg13g2::$type w $w l $l nf $nf \
+            gate_ring 0 guard 0 viagate 0 viasrc 0 viadrn 0]
+    }
+
+    # Full-length drain and source vias come within 0.15 um of the gate contact metal at L of 0.5 um and up
+    return [magic::gencell_makecell sg13g2::$type w $w l $l nf $nf gate_ring 1 conn_gates 1 guard 1 \
+        viasrc 90 viadrn 90]
+}
+
 proc mos {type total l nf x y nets} {
     global risers
     lassign $nets dn gn sn bn
     set w [expr {$total / double($nf)}]
-    set cell [magic::gencell_makecell sg13g2::$type w $w l $l nf $nf \
-        gate_ring 1 conn_gates 1 guard 1]
-    lassign [place $cell $x $y] bl bb br bt
+    set small [expr {$w < 1.0}]
+    lassign [place [mos_cell $type $total $l $nf] $x $y] bl bb br bt
     set p [expr {$l + 0.38}]
-    set stub [expr {max($w / 2.0 - 0.135, 0.145)}]
+    set yg [expr {$y + $w / 2.0 + 0.22}]
+    if {$small} {
+        set bl [expr {$x - 2.0}]
+        set br [expr {$x + 2.0}]
+    }
 
     # Drain and source bars, the left one led out to the left and the right one to the right
-    if {$nf == 1} {
-        set ys $y
-        set yd $y
+    if {$small} {
+        set ends {}
+        foreach net [list $dn $sn] side {-1 1} {
+            set cx [expr {$x + $side * $p / 2}]
+            set px [expr {$cx + $side * 0.55}]
+            rect m1 [expr {min($cx, $cx + $side * 0.75)}] [expr {$y - 0.08}] [expr {max($cx, $cx + $side * 0.75)}] [expr {$y + 0.08}]
+            stack $px $y 1 3
+            lappend ends [list $net $px $y]
+        }
+        lassign $ends left right
+    } elseif {$nf == 1} {
         set left [list $dn [expr {$x - $p / 2}] $y]
         set right [list $sn [expr {$x + $p / 2}] $y]
         foreach {net cx cy} [concat $left $right] {square via2 $cx $cy 0.2}
@@ -116,19 +141,34 @@ proc mos {type total l nf x y nets} {
     stack $rx $cy 3 4
     lappend risers [list $net $rx $cy]
 
-    # Gate
-    set yg [expr {$y + $w / 2.0 + 0.22}]
+    # Gate, led up clear of the drain and source metal before it turns to its riser
     set gx [expr {$x + (0.5 - $nf / 2.0) * $p}]
     set rx [expr {$bl - 2.0}]
-    rect m2 $rx [expr {$yg - 0.1}] $gx [expr {$yg + 0.1}]
-    stack $rx $yg 2 4
-    lappend risers [list $gn $rx $yg]
+    set ye [expr {$yg + 0.8}]
+    if {$small} {
+        rect m1 [expr {$x - 0.215}] $yg [expr {$x + 0.215}] [expr {$ye + 0.2}]
+        rect m1 [expr {$x - 0.215}] [expr {$y - $w / 2.0 - 0.8}] [expr {$x + 0.215}] [expr {$y - $w / 2.0 - 0.265}]
+        stack $gx $ye 1 2
+    } else {
+        rect m2 [expr {$gx - 0.1}] $yg [expr {$gx + 0.1}] [expr {$ye + 0.1}]
+    }
+    rect m2 $rx [expr {$ye - 0.1}] $gx [expr {$ye + 0.1}]
+    stack $rx $ye 2 4
+    lappend risers [list $gn $rx $ye]
+
+    # Lone bottom gate contact, which needs more metal for its area
+    if {$nf == 1 && !$small} {
+        set yb [expr {$y - $w / 2.0 - 0.22}]
+        rect m2 [expr {$x - 0.45}] [expr {$yb - 0.1}] [expr {$x + 0.45}] [expr {$yb + 0.1}]
+    }
 
     # Body tie, from the guard ring
-    set yb [expr {$y - $w / 2.0 - 0.59}]
-    rect m1 [expr {$x - 0.2}] [expr {$yb - 1.0}] [expr {$x + 0.2}] $yb
-    stack $x [expr {$yb - 0.8}] 1 4
-    lappend risers [list $bn $x [expr {$yb - 0.8}]]
+    if {!$small} {
+        set yb [expr {$y - $w / 2.0 - 0.59}]
+        rect m1 [expr {$x - 0.2}] [expr {$yb - 1.0}] [expr {$x + 0.2}] $yb
+        stack $x [expr {$yb - 0.8}] 1 4
+        lappend risers [list $bn $x [expr {$yb - 0.8}]]
+    }
     return [list $bl $bb $br $bt]
 }
 
@@ -277,9 +317,8 @@ proc section {s} {
             set bbox [inverter $x [expr {$yd - 1.89}] $nets]
             set center($name) [expr {$x + 0.72}]
         } else {
-            set cell [magic::gencell_makecell sg13g2::$type w [expr {$total / double($nf)}] \
-                l $l nf $nf gate_ring 1 conn_gates 1 guard 1]
-            set x [expr {$cursor + 2.0 + [cell_half_width $cell]}]
+            set x [expr {$cursor + 2.0 + [cell_half_width [mos_cell $type $total $l $nf]]}]
+            if {$total < $nf} {set x [expr {$cursor + 2.0}]}
             set bbox [mos $type $total $l $nf $x $yd $nets]
             set center($name) $x
         }
@@ -287,6 +326,9 @@ proc section {s} {
         if {$name eq "ws2"} {set cursor [expr {$cursor + 3.0}]}
         if {$name eq "pri"} {set cursor [expr {$cursor + 1.0}]}
     }
+
+    # One well for the bare device and its neighbour's guard ring
+    rect nwell [expr {$center(cgp) - 1.0}] [expr {$yd - 1.0}] $center(prs) [expr {$yd + 1.0}]
 
     # Plate straps from the tracks down to the spines
     set xt [expr {$center(sw1) + 4.0}]
