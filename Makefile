@@ -4,7 +4,7 @@ PYTHON ?= python3
 CONFIG := signoff/doubler.toml
 CORNER ?= tt
 
-.PHONY: all rtl layout sim test check clean
+.PHONY: all rtl layout layout-check sim test check clean
 
 all: rtl
 
@@ -24,6 +24,11 @@ build/layout/flying_pair.gds: layout/flying_pair.tcl
 	@mkdir -p build/layout
 	magic -dnull -noconsole -rcfile $(MAGICRC) $< $@ > build/layout/magic.log 2>&1 || (tail -20 build/layout/magic.log; exit 1)
 	@test -s $@ || (echo "no GDS written, see build/layout/magic.log"; exit 1)
+
+# Check the drawn flying pair: own layout rules, then its sign-off configuration
+layout-check: layout
+	$(PYTHON) scripts/layout_rules.py build/layout/flying_pair.gds
+	signoff run signoff/flying_pair.toml
 
 # Run the pump bench at one corner and one condition
 FCLK ?= 2e6
