@@ -4,7 +4,7 @@ PYTHON ?= python3
 CONFIG := signoff/doubler.toml
 CORNER ?= tt
 
-.PHONY: all rtl layout layout-check sim test check clean
+.PHONY: all rtl layout layout-check layout-png sim test check clean
 
 all: rtl
 
@@ -29,6 +29,10 @@ build/layout/flying_pair.gds: layout/flying_pair.tcl
 layout-check: layout
 	$(PYTHON) scripts/layout_rules.py build/layout/flying_pair.gds
 	signoff run signoff/flying_pair.toml
+
+# Redraw the picture of the flying pair in doc/
+layout-png: layout
+	$(PYTHON) scripts/layout_png.py build/layout/flying_pair.gds doc/flying_pair_layout.png
 
 # Run the pump bench at one corner and one condition
 FCLK ?= 2e6

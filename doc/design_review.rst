@@ -86,8 +86,8 @@ of the work that will cover it and stands on the pending list until then.
      - major
      - VSS Metal5 shields between A and B units, at most 10 fF after extraction, and a coupling term in
        the ripple budget.
-     - Planned with the drawn flying pair (a check on its extracted netlist, and the ripple rows on the
-       extracted core).
+     - ``coupling.coupling_ff`` on the extracted flying pair, row ``ab_coupling`` of its own
+       configuration, at every corner; the ripple rows on the extracted core are still planned.
    * - DR11
      - The locked rows implied about 300 CPU-minutes of long runs.
      - major

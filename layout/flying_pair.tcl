@@ -318,7 +318,7 @@ proc section {s} {
             set center($name) [expr {$x + 0.72}]
         } else {
             set x [expr {$cursor + 2.0 + [cell_half_width [mos_cell $type $total $l $nf]]}]
-            if {$total < $nf} {set x [expr {$cursor + 2.0}]}
+            if {$total / double($nf) < 1.0} {set x [expr {$cursor + 2.0}]}
             set bbox [mos $type $total $l $nf $x $yd $nets]
             set center($name) $x
         }

@@ -28,7 +28,7 @@ ngspice through d_cosim and Icarus Verilog, with kit standard cells at its bound
 ## Results
 
 Only `SIGNOFF PASS` from `signoff run` signs the design off; the table shows where the design stands.
-All figures come from the schematic (no block is drawn yet), simulated with the gear method at reltol
+The whole-circuit figures come from the schematic, simulated with the gear method at reltol
 3e-4. "CI run" is `.ci/run` on a clean clone of commit 0de482e (SIGNOFF OPEN, 53 minutes of wall time on
 8 cores, 345 CPU-minutes of analysis); its table is `build/signoff/doubler/spec/table.md`. A range covers
 the 14 of the 32 pump runs that finished: every typical and fast_hot condition except tt, 1.5 V, 10 uA at
@@ -50,6 +50,7 @@ both clocks. Every slow_cold run stops early (see below).
 | Thin-oxide stress at an EN toggle | own row, 100 % of VDD | 129 % (tt), 123 % (fast_hot), unmet; slow_cold stopped | CI run, enable-toggle bench |
 | Loop phase margin, worst | at least 50 deg | 56.7 deg (fast_hot, 1.5 V, 1 uA) | CI run, loop bench, 12 runs |
 | Bias start-up, worst | at most 1 us | 0.55 us (slow_cold) | CI run, bias_startup bench |
+| A to B coupling of the drawn flying pair, extracted | at most 10 fF | 0 fF at every corner; BOT load 390.1 fF and TOP load 257.8 fF against 400 fF | flying pair configuration, coupling bench |
 | Calibration search, Icarus | within 1 LSB in 42 periods | 0 failures in 25 checks | CI run, `tests/cal_search_tb.sv` |
 
 A whole pump run costs 14 to 17 s of one thread per switching period against the budget of 3 s at tt
@@ -83,9 +84,10 @@ about an hour or more.
 | Folder | Content |
 |---|---|
 | `circuit/` | one SPICE subcircuit per block, and `doubler.spice`, the analog top |
+| `layout/` | the Magic script that draws the flying pair (`make layout`), described in "Flying pair layout" under `doc/` |
 | `rtl/` | the calibration search and its co-simulation wrapper |
 | `benches/` | ngspice decks: pump, reduction, loop, bias_startup, en_toggle, and the block benches stage and sequence |
-| `scripts/` | `lv_stress.py`, the thin-oxide stress measurement of the enable-toggle bench |
+| `scripts/` | `lv_stress.py`, the thin-oxide stress measurement of the enable-toggle bench; `layout_rules.py`, the latch-up tie and wide-metal spacing rules on a GDS; `layout_png.py`, the layout picture |
 | `tests/` | pytest tests of the scripts and the Icarus testbench of the search |
 | `signoff/` | the locked limits, the configuration and the pending list |
 | `doc/` | design notes and the design review |
