@@ -6,7 +6,6 @@
 
 .param vdd=1.2 fclk=4e6 code=12 vcm=1.8 tswitch=2.1u
 .func bit(n) {floor(code/2**n) - 2*floor(code/2**(n+1))}
-.options method=gear reltol=1e-4
 
 * Supplies
 * the comparators get their own feed so the timing blocks' current is read alone;
@@ -176,5 +175,5 @@ let nominal[0] = 2
 let pulse_monotonic = (width[1] gt width[0]) * (width[2] gt width[1]) * (width[3] gt width[2]) * (width[4] gt width[3])
 let pulse_error_pct = 100*vecmax(abs(width/nominal - 1))
 print pulse_monotonic pulse_error_pct
-rusage cputime
+rusage time
 .endc
