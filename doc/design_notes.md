@@ -157,8 +157,54 @@ device to name ("cause unrecorded"). This was read, not tested, and the cause is
 The sequence bench (clock generator and one-shot, hand runs by `signoff sim` in a scratch copy) gave
 pulses of 1.93, 6.68, 14.57, 15.27 and 29.45 ns at codes 0, 12, 31, 32 and 63 at the typical corner, and
 0.89 to 13.2 ns at fast_hot. At slow_cold the pulse of code 63 did not end within the bench's window
-(more than about 55 ns), so the bench reported no width there. The ramp current comes from a rhigh
-reference whose spread moves every width; the corner work keeps this open.
+(more than about 55 ns), so the bench reported no width there. The ramp current came from a rhigh
+reference whose spread moved every width. The next section records the rebuilt one-shot.
+
+## One-shot width follows one resistor
+
+The one-shot of the first cut set its ramp current with a rhigh reference whose current followed VDD less
+a PMOS source-gate voltage, and ended the pulse where a weak inverter on the ramp tripped near the NMOS
+threshold. Resistor spread, supply and both thresholds therefore each moved every width, and at slow_cold
+the pulse of code 63 outlasted the sequence bench's window of about 55 ns against a budget of 35 ns.
+
+The rebuilt one-shot draws its reference through about 830 kOhm of rppd from a diode-connected PMOS, so the
+current is VDD less that PMOS's source-gate voltage over R. A 1:7 mirror charges the capacitor bank from
+VSS, and a PMOS sense device with its gate on the ramp ends the pulse where the ramp sits about the same
+source-gate voltage below VDD. The voltage swing and the current then carry the same supply and threshold,
+and the width is close to R C / 7, which rppd and MIM hold within about 20 % across the corners (rhigh
+alone spreads 25 %). A MIM on the mirror output rests at VDD between pulses and shares its charge onto the
+ramp at the trigger, which cancels most of the fixed ramp capacitance and keeps the code-0 pulse short.
+The block has 21 MOSFETs, as before.
+
+The first version of the new trip had a feedback device that fed the ramp from VDD once the threshold
+began to fall. It stopped the sequence bench at slow_cold with "timestep too small" at the end of the
+code-32 pulse, and without the feedback but with a restoring inverter the bench stopped at the end of a
+pulse at tt (code 32) and at slow_cold (code 63). Hand runs of the signoff deck with every node saved put
+each stop in the step where PULSE began to fall, after steps of 0.35 to 0.5 ns, the bench's step ceiling.
+Within one such step the end of the pulse would run through the clock generator's inverter and
+flip-flop, and no source schedules that instant to shorten the step. The trip now has no feedback, and
+PULSE leaves the block through about 0.3 ns of rppd and MIM, so the step control sees the edge coming.
+Both edges shift alike and the width does not change. The two runs that had stopped then finished. This
+is shown for these runs only, and the mechanism is inferred from the waveforms, not proven.
+
+Widths of the sequence bench (`signoff sim signoff/doubler.toml sequence`, schematic, gear at reltol
+3e-4, 4 MHz), in ns:
+
+| Corner | Code 0 | Code 12 | Code 31 | Code 32 | Code 63 |
+|---|---|---|---|---|---|
+| tt | 1.33 | 5.80 | 13.03 | 13.67 | 26.15 |
+| slow_cold | 1.64 | 7.12 | 15.93 | 16.69 | 31.82 |
+| fast_hot | 1.49 | 5.36 | 11.63 | 12.20 | 23.01 |
+| ss, 1.32 V, 85 C, wcs passives (`--at vdd=1.32 --at temp=85`) | 1.56 | 7.21 | 16.39 | 17.17 | 33.10 |
+
+None of the four runs stopped, and each took 4.1 to 4.4 minutes of one thread. The widths rise with the
+code at every corner. The code-0 pulse stays below the 2.5 ns that delivers the least precharge need, and
+the code-63 pulse stays below 35 ns, so the searched code can sit off both ends of the range. A scratch copy at slow_cold with the trapezoidal method, `.options reltol=3e-4` and
+`set xtrtol=7` also finished, with the same widths within 0.1 ns, in 3.4 minutes.
+
+Alone, with a trigger every 125 ns and the code stepping through 0 to 63, the one-shot draws 0.6 to
+1.1 uA between pulses and 2.6 to 3.7 uA on average over the corners. Its reference runs whenever EN is
+high, and the ramp and the sense load draw current only while TRIG is high.
 
 ## Thin-oxide stress inside a flip-flop
 
