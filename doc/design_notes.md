@@ -200,7 +200,9 @@ Widths of the sequence bench (`signoff sim signoff/doubler.toml sequence`, schem
 None of the four runs stopped, and each took 4.1 to 4.4 minutes of one thread. The widths rise with the
 code at every corner. The code-0 pulse stays below the 2.5 ns that delivers the least precharge need, and
 the code-63 pulse stays below 35 ns, so the searched code can sit off both ends of the range. A scratch copy at slow_cold with the trapezoidal method, `.options reltol=3e-4` and
-`set xtrtol=7` also finished, with the same widths within 0.1 ns, in 3.4 minutes.
+`set xtrtol=7` also finished, with the same widths within 0.1 ns, in 3.4 minutes. The same copy at tt
+stopped with "timestep too small" at 1.393 us in the code-32 run, about 1.6 ns after the end of the
+pulse, so the rounded edge does not remove the stops under the trapezoidal method.
 
 Alone, with a trigger every 125 ns and the code stepping through 0 to 63, the one-shot draws 0.6 to
 1.1 uA between pulses and 2.6 to 3.7 uA on average over the corners. Its reference runs whenever EN is
