@@ -6,7 +6,7 @@ CORNER ?= tt
 
 .PHONY: all rtl layout layout-check layout-png sim test check clean
 
-all: rtl
+all: rtl layout
 
 # Compile the calibration search for d_cosim
 rtl: build/cal_search.vvp
@@ -47,8 +47,11 @@ test: all
 	$(PYTHON) -m pytest -q tests
 
 # Run what CI runs
+# Every configuration runs even when an earlier one fails, and the first failure sets the exit status
 check: test
-	signoff run $(CONFIG)
+	$(PYTHON) scripts/layout_rules.py build/layout/flying_pair.gds
+	status=0; for config in signoff/flying_pair.toml signoff/skew.toml $(CONFIG); do \
+	  signoff run $$config || status=$$?; done; exit $$status
 
 clean:
 	rm -rf build

@@ -37,7 +37,7 @@ vg4b g4b 0 {2*vdd}
 * Blocks of the loop
 xbias vdd_ip 0 en vbn vbp vcasc vbpre bias
 xdiv vout 0 en sel fb divider
-xamp vdd_ip 0 en vbn vref_pin fb ctrl_amp error_amp
+xamp vdd_ip 0 en en vbn vref_pin fb ctrl_amp error_amp
 xsrc vdd_ip 0 en ctrl vbn mid current_source
 xpair vdd_ip 0 vout mid vcasc vbpre g1a g4a g1b g4b recha rechb xfera xferb prea preb topa topb bota botb flying_pair
 xout vdd_ip 0 vout en preset output_switch

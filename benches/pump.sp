@@ -16,11 +16,11 @@
 
 * Timeline: search within 40 periods, window 2 us later, 1 us off, held-code enable
 .param tper={1/fclk}
-.param t_en=1u
+.param t_en=0.3u
 .param t_win={t_en + 40*tper + 2u}
 .param t_off={t_win + 4*tper}
 .param t_en2={t_off + 1u}
-.param t_stop={t_en2 + 6u}
+.param t_stop={t_en2 + 5.5u}
 .param t_pc={t_stop + 1u}
 .csparam fclk={fclk}
 .csparam target={target}
@@ -33,7 +33,7 @@
 .csparam t_stop={t_stop}
 
 .control
-save v(vout) v(xdut.topa) v(xdut.topb) v(xdut.bota) v(xdut.botb) v(xdut.vcasc) v(xdut.ctrl) v(xdut.vbpre) v(vdd_ip) v(done) v(xdut.code5) v(xdut.code4) v(xdut.code3) v(xdut.code2) v(xdut.code1) v(xdut.code0) i(vsup)
+save v(vout) v(xdut.topa) v(xdut.topb) v(xdut.bota) v(xdut.botb) v(xdut.xpair.wella) v(xdut.xpair.wellb) v(xdut.vcasc) v(xdut.ctrl) v(xdut.vbpre) v(vdd_ip) v(done) v(xdut.code5) v(xdut.code4) v(xdut.code3) v(xdut.code2) v(xdut.code1) v(xdut.code0) i(vsup)
 tran 0.5n $&t_stop 0 5n
 
 * Read the searched code
@@ -77,6 +77,14 @@ let bot_min_mv = 1000 * bot_min
 let headroom_mv = 1000 * headroom_min
 let vcasc_kick_mv = 1000 * vcasc_pp
 print top_over_mv bot_min_mv headroom_mv vcasc_kick_mv
+
+* Find the largest forward bias of the SW1 and SW4 well junctions over the whole run
+let well_fwd_a = 0.5 * (v(xdut.topa) + v(vout) + abs(v(xdut.topa) - v(vout))) - v(xdut.xpair.wella)
+let well_fwd_b = 0.5 * (v(xdut.topb) + v(vout) + abs(v(xdut.topb) - v(vout))) - v(xdut.xpair.wellb)
+meas tran well_fwd_max_a max well_fwd_a from=0 to=$&t_stop
+meas tran well_fwd_max_b max well_fwd_b from=0 to=$&t_stop
+let well_fwd_mv = 1000 * 0.5 * (well_fwd_max_a + well_fwd_max_b + abs(well_fwd_max_a - well_fwd_max_b))
+print well_fwd_mv
 
 * Compare the state after the off time with the cold start
 meas tran vcasc_cold find v(xdut.vcasc) at=0

@@ -24,6 +24,16 @@ VCLK clk_src 0 pulse(0 {vdd} 0 2n 2n {0.5/fclk-2n} {1/fclk})
 RCLK clk_src clk 1k
 VEN en_src 0 pulse(0 {vdd} 1u 2n 2n 1 2)
 REN en_src en 1k
+
+* Pump start and hand-over from the search logic
+* A starts at the second rising CLK edge after EN, B at the next falling edge, and the preset ends one
+* period later, as the logic does when the output is ready at once
+VRUNA runa_src 0 pulse(0 {vdd} {1u + 2/fclk} 2n 2n 1 2)
+RRUNA runa_src run_a 1k
+VRUNB runb_src 0 pulse(0 {vdd} {1u + 2.5/fclk} 2n 2n 1 2)
+RRUNB runb_src run_b 1k
+VREADY ready_src 0 pulse(0 {vdd} {1u + 3/fclk} 2n 2n 1 2)
+RREADY ready_src ready 1k
 VPCEN pcen_src 0 {vdd}
 RPCEN pcen_src pcen 1k
 VSTROBE strobe_src 0 {vdd}
@@ -50,7 +60,8 @@ VTOPB topb 0 pwl(0 {vcm-0.002} {tswitch} {vcm-0.002} {tswitch+2n} {vcm+0.002})
 VVOUT vout 0 {vcm}
 
 * Blocks
-XCLOCK vdd 0 en pcen strobe_en clk pulse trig recha rechb xfera xferb prea preb stra strb preset clkd clock_gen
+XCLOCK vdd 0 en pcen strobe_en clk pulse trig run_a run_b ready recha rechb xfera xferb prea preb stra strb preset
++ clkd clock_gen
 XPULSE vdd 0 en trig code5 code4 code3 code2 code1 code0 pulse pulse_gen
 XCMPA vddc 0 stra topa vout cmpa comparator
 XCMPB vddc 0 strb topb vout cmpb comparator
@@ -83,8 +94,7 @@ let half = 0.5*v(vdd)[0]
 set half = $&half
 let t0 = 2.0u
 
-* Measure preset and trigger
-meas tran preset_time trig v(preset) val=$half rise=1 targ v(preset) val=$half fall=1
+* Measure the trigger
 meas tran trig_rise trig v(clk) val=$half td=$&t0 rise=1 targ v(trig) val=$half td=$&t0 rise=1
 meas tran trig_fall trig v(clk) val=$half td=$&t0 fall=1 targ v(trig) val=$half td=$&t0 rise=2
 meas tran pulse_main trig v(pulse) val=$half td=$&t0 rise=1 targ v(pulse) val=$half td=$&t0 fall=1
@@ -124,7 +134,6 @@ meas tran idd_avg avg i(vsupply) from=2.0u to=2.75u
 meas tran iddc_avg avg i(vsupplyc) from=2.0u to=2.75u
 
 * Report the default run
-let preset_us = preset_time*1e6
 let trig_delay_ns = 1e9*((trig_rise + trig_fall)/2 + abs(trig_rise - trig_fall)/2)
 let pulse_ns_12 = pulse_main*1e9
 let xfer_overlap_ns = 1e9*((overlap_a + overlap_b)/2 - abs(overlap_a - overlap_b)/2)
@@ -139,7 +148,7 @@ let cmp_ok = (cmpa_before gt half) * (cmpb_before lt half) * (cmpa_after lt half
 let cmp_delay_ns = 1e9*((cmpa_delay + cmpb_delay)/2 + abs(cmpa_delay - cmpb_delay)/2)
 let idd_ua = -1e6*idd_avg
 let idd_cmp_ua = -1e6*iddc_avg
-print preset_us trig_delay_ns pulse_ns_12
+print trig_delay_ns pulse_ns_12
 print xfer_overlap_ns rech_gap_ns rech_xfer_min_ns rech_xfer_overlap_ns no_xfer_ns
 print clkd_to_pulse_ns pulse_to_clkd_ns
 print cmp_ok cmp_delay_ns idd_ua idd_cmp_ua

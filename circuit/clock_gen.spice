@@ -1,19 +1,19 @@
 * Switching sequence generator
 
-.subckt clock_gen VDD VSS EN PCEN STROBE_EN CLK PULSE TRIG RECHA RECHB XFERA XFERB PREA PREB STRA STRB PRESET CLKD
+.subckt clock_gen VDD VSS EN PCEN STROBE_EN CLK PULSE TRIG RUN_A RUN_B READY RECHA RECHB XFERA XFERB PREA PREB
++ STRA STRB PRESET CLKD
 
 * Input inversion
 XCLKINV CLK_N CLK VDD VSS sg13g2_inv_1
 XPULSEINV PULSE_N PULSE VDD VSS sg13g2_inv_1
 
-* Preset counter
-* RUN_A rises at the second rising CLK edge after EN; RUN_B follows at the next falling edge, when B is
-* the incoming section, so B is never released in the middle of its recharge
-XCOUNT COUNT CLK VDD EN VDD VSS sg13g2_dfrbpq_1
-XRUNA RUN_A CLK COUNT EN VDD VSS sg13g2_dfrbpq_1
-XRUNB RUN_B RUN_A CLK EN VDD VSS sg13g2_dllrq_1
-XRUNBINV RUN_B_N RUN_B VDD VSS sg13g2_inv_1
-XPRESET PRESET RUN_A EN VDD VSS sg13g2_nor2b_1
+* Pump start and preset
+* The search logic starts A at a CLK edge and B at the next falling edge, and ends the preset on
+* readiness. EN gates both here as well, so the pump stops at once when EN falls.
+XRUNAEN RUN_A_EN RUN_A EN VDD VSS sg13g2_and2_1
+XRUNBEN RUN_B_EN RUN_B EN VDD VSS sg13g2_and2_1
+XRUNBINV RUN_B_N RUN_B_EN VDD VSS sg13g2_inv_1
+XPRESET PRESET READY EN VDD VSS sg13g2_nor2b_1
 
 * Section state
 * STATE takes CLK at the end of each pulse: high once A has been precharged, low once B has
@@ -43,29 +43,34 @@ XTRIG TRIG TRIG_RAW EN VDD VSS sg13g2_and2_1
 
 * Transfer
 * XFER_X rises with STATE_XFER and XFER_Y falls with STATE_BREAK, a buffer later
-XXFERAN XFERA_N STATE_XFER STATE_BREAK RUN_A VDD VSS sg13g2_o21ai_1
+XXFERAN XFERA_N STATE_XFER STATE_BREAK RUN_A_EN VDD VSS sg13g2_o21ai_1
 XXFERA XFERA XFERA_N VDD VSS sg13g2_inv_1
 XXFERB XFERB STATE_XFER STATE_BREAK RUN_B_N VDD VSS sg13g2_a21oi_1
 
 * Recharge
-XRECHA RECHA STATE_RECH CLK RUN_A VDD VSS sg13g2_o21ai_1
+XRECHA RECHA STATE_RECH CLK RUN_A_EN VDD VSS sg13g2_o21ai_1
 XRECHBN RECHB_N STATE_RECH CLK VDD VSS sg13g2_nand2_1
-XRECHB RECHB RECHB_N RUN_B VDD VSS sg13g2_nand2_1
+XRECHB RECHB RECHB_N RUN_B_EN VDD VSS sg13g2_nand2_1
 
 * Logic clock
-* CLKD follows CLK until B is released, so the search logic keeps a clock while EN is low and during the
-* preset; after that it rises with B's recharge, far from either pulse, and falls with CLK
+* CLKD follows CLK until B is released, so the search logic keeps a clock while EN is low and until the
+* pump starts; after that it rises with B's recharge, far from either pulse, and falls with CLK
 XCLKDN CLKD_N STATE_RECH RUN_B_N CLK VDD VSS sg13g2_o21ai_1
 XCLKD CLKD CLKD_N VDD VSS sg13g2_inv_1
 
 * Precharge
-XPREA PREA PULSE CLK PCEN RUN_A VDD VSS sg13g2_and4_1
-XPREB PREB PULSE CLK_N PCEN RUN_B VDD VSS sg13g2_and4_1
+* off until the preset ends, so the first transfers only carry Im
+XPREA PREA PULSE CLK PCEN READY VDD VSS sg13g2_and4_1
+XPREB PREB PULSE CLK_N PCEN READY VDD VSS sg13g2_and4_1
 
 * Strobe
-* each comparator decides at the end of its own section's pulse and holds until the other's ends
-XSTRA STRA STROBE_EN STATE VDD VSS sg13g2_and2_1
-XSTRB STRB STROBE_EN STATE_N VDD VSS sg13g2_and2_1
+* Each comparator decides at the end of its own section's pulse and holds until the other's ends.
+* During the preset it decides instead at the end of its section's recharge, where TOP is still at
+* VDD, so the decision says whether VOUT has risen above VDD.
+XSTRAN STRA_N STROBE_EN STATE PRESET CLK VDD VSS sg13g2_a22oi_1
+XSTRA STRA STRA_N VDD VSS sg13g2_inv_1
+XSTRBN STRB_N STROBE_EN STATE_N PRESET CLK_N VDD VSS sg13g2_a22oi_1
+XSTRB STRB STRB_N VDD VSS sg13g2_inv_1
 
 * Wire loads, estimated
 C_CLK CLK VSS 3f
@@ -74,7 +79,7 @@ C_PULSE PULSE VSS 2f
 C_STATE STATE VSS 3f
 C_STATE_XFER STATE_XFER VSS 2f
 C_STATE_BREAK STATE_BREAK VSS 2f
-C_RUN_A RUN_A VSS 3f
-C_RUN_B RUN_B VSS 3f
+C_RUN_A RUN_A_EN VSS 3f
+C_RUN_B RUN_B_EN VSS 3f
 
 .ends clock_gen

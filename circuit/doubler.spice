@@ -17,17 +17,20 @@ xbuf_en en_b EN VDD VSS sg13g2_buf_2
 xbuf_sel sel_b SEL VDD VSS sg13g2_buf_1
 xbuf_pcen pcen_b PCEN VDD VSS sg13g2_buf_1
 
-* Release the amplifier and the mirror when PRESET ends
-xamp_en amp_en preset en_b VDD VSS sg13g2_nor2b_1
-
 * Bias and regulation loop
 xbias VDD VSS en_b vbn vbp vcasc vbpre bias
-xdiv VOUT VSS en_b sel_b fb divider
-xamp VDD VSS amp_en vbn VREF fb ctrl error_amp
+* Start the amplifier and the mirror with the pump, so the loop cannot wind up before Im reaches VOUT
+xamp_en amp_en run_a en_b VDD VSS sg13g2_and2_1
+
+* The divider holds its 1.5 V ratio during the preset, where the amplifier compares VOUT with VDD
+xsel_div sel_div preset sel_b VDD VSS sg13g2_nor2b_1
+xdiv VOUT VSS en_b sel_div fb divider
+xamp VDD VSS amp_en ready vbn VREF fb ctrl error_amp
 xsrc VDD VSS amp_en ctrl vbn mid current_source
 
 * Sequence and one-shot
-xclk VDD VSS en_b pcen_b strobe_en clk_b pulse trig recha rechb xfera xferb prea preb stra strb preset clkd clock_gen
+xclk VDD VSS en_b pcen_b strobe_en clk_b pulse trig run_a run_b ready recha rechb xfera xferb prea preb
++ stra strb preset clkd clock_gen
 xpulse VDD VSS en_b trig code5 code4 code3 code2 code1 code0 pulse pulse_gen
 
 * Switch drivers
@@ -68,9 +71,9 @@ xinv_cb cmpb_n cmpb VDD VSS sg13g2_inv_1
 aread [clkd RST_N en_b sel_b pcen_b HOLD LOAD CODE_IN5 CODE_IN4 CODE_IN3 CODE_IN2 CODE_IN1 CODE_IN0 cmpa_n cmpb_n]
 + [d_clk d_rst d_en d_sel d_pcen d_hold d_load d_ci5 d_ci4 d_ci3 d_ci2 d_ci1 d_ci0 d_cmpa d_cmpb] logic_in
 asearch [d_clk d_rst d_en d_sel d_pcen d_hold d_load d_ci5 d_ci4 d_ci3 d_ci2 d_ci1 d_ci0 d_cmpa d_cmpb]
-+ [d_code5 d_code4 d_code3 d_code2 d_code1 d_code0 d_strobe d_done] search_logic
-adrive [d_code5 d_code4 d_code3 d_code2 d_code1 d_code0 d_strobe d_done]
-+ [lc5_n lc4_n lc3_n lc2_n lc1_n lc0_n lstrobe_n ldone_n] logic_out
++ [d_code5 d_code4 d_code3 d_code2 d_code1 d_code0 d_strobe d_done d_runa d_runb d_ready] search_logic
+adrive [d_code5 d_code4 d_code3 d_code2 d_code1 d_code0 d_strobe d_done d_runa d_runb d_ready]
++ [lc5_n lc4_n lc3_n lc2_n lc1_n lc0_n lstrobe_n ldone_n lruna_n lrunb_n lready_n] logic_out
 
 * Drive the analog blocks from kit cells
 * Inverters take the inverted levels of the co-simulation, which halves their devices against buffers
@@ -82,5 +85,8 @@ xinv_c1 code1 lc1_n VDD VSS sg13g2_inv_1
 xinv_c0 code0 lc0_n VDD VSS sg13g2_inv_1
 xinv_str strobe_en lstrobe_n VDD VSS sg13g2_inv_1
 xinv_done DONE ldone_n VDD VSS sg13g2_inv_1
+xinv_runa run_a lruna_n VDD VSS sg13g2_inv_1
+xinv_runb run_b lrunb_n VDD VSS sg13g2_inv_1
+xinv_ready ready lready_n VDD VSS sg13g2_inv_1
 
 .ends doubler

@@ -1,18 +1,35 @@
 * Error amplifier
 
-.subckt error_amp VDD VSS EN VBN INP INN OUT
+.subckt error_amp VDD VSS EN READY VBN INP INN OUT
 
 * enable inverse
 XINV ENB EN VDD VSS sg13g2_inv_1
 
-* reference soft start, about 1 us
-XRSS INP REF VSS rhigh w=0.5u l=145u
-XCSS REF VSS cap_cmim w=30u l=30u
-* The rising EN kicks REF to about 0.43 VDD, just above FB while VOUT sits at its preset VDD.
-* A ramp from VSS leaves the pump off for the first microsecond while VOUT sags under load.
-XCK REF EN cap_cmim w=26u l=26u
+* Reference during the preset
+* While PRESET holds VOUT near VDD, the divider sits on its 1.5 V ratio (2/5) and REF on the same ratio
+* of VDD, from a string of the divider's own unit, so the loop runs closed and sets Im to the load. The
+* bottom units are 7 % long, which puts the target 4 % above VDD, so VOUT rises past VDD, which ends
+* the preset, once Im has reached the load. The 2/5 ratio keeps the input pair at 0.44 V or more even
+* at 1.08 V.
+XPRE PRESET READY EN VDD VSS sg13g2_nor2b_1
+XU1 VDD S1A VSS rhigh w=0.5u l=20u
+XU2 S1A S1B VSS rhigh w=0.5u l=20u
+XU3 S1B TAP VSS rhigh w=0.5u l=20u
+XU4 TAP S1C VSS rhigh w=0.5u l=21.4u
+XU5 S1C FOOT VSS rhigh w=0.5u l=21.4u
+XFOOT FOOT PRESET VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XTAP TAP PRESET REF VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 * hold the ramp at zero until EN rises
 XMSS REF ENB VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+
+* Soft start
+* About 240 kOhm and the switch against 1.4 pF of REF give 0.35 us, so the ramp stays within 0.5 us
+* at slow_cold; the switch opens the path to VREF until READY
+XRSS INP RAMP_IN VSS rhigh w=0.5u l=88u
+XSWN RAMP_IN READY REF VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XSWP RAMP_IN READY_N REF VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XRDYINV READY_N READY VDD VSS sg13g2_inv_1
+XCSS REF VSS cap_cmim w=30u l=30u
 
 * input pair, 1 uA each, area for offset
 * FB sits on the diode side, so a low FB raises OUT
@@ -22,6 +39,14 @@ XM2 X REF S2 VSS sg13_lv_nmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 * of CTRL, can be higher for the same integrator gain.
 XRS1 S1 TAIL VSS rhigh w=0.5u l=31u
 XRS2 S2 TAIL VSS rhigh w=0.5u l=31u
+
+* Fast acquisition during the preset
+* CTRL starts at zero and must reach the level of the load before the preset ends. While PRESET holds,
+* the degeneration is shorted and the tail current is tripled, so the integrator slews about four times
+* faster; the preset switch's load keeps that loop stable.
+XDEGS S1 PRESET S2 VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XM5P TAIL PRESET TAILP VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XM6P TAILP VBN VSS VSS sg13_lv_nmos w=8u l=2u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
 
 * mirror load
 XM3 D1 D1 VDD VDD sg13_lv_pmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
@@ -45,8 +70,9 @@ XMX X EN VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=
 XMO OUT ENB VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 * plate parasitics, estimated
-CPSS REF VSS 7f
-CPK EN VSS 7f
+CPSS REF VSS 9f
+CPR RAMP_IN VSS 2f
+CPT TAP VSS 2f
 CPZ ZC VSS 4f
 CPO OUT VSS 8f
 
@@ -60,5 +86,6 @@ CW6 OUT VSS 3f
 CW7 ENB VSS 2f
 CW8 S1 VSS 1f
 CW9 S2 VSS 1f
+CW10 TAILP VSS 1f
 
 .ends error_amp

@@ -20,9 +20,13 @@ XLN2 GATEN PRESETN VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2
 * Preset switch
 * Two devices in series, because WELL and GATE float while VOUT is within a threshold of VDD. The VDD-side device
 * is then held off by PRESETN, and the VOUT-side device by GATE once VOUT is more than a threshold above VDD.
-* 8u each hold VOUT within a few mV of VDD against 10 uA and charge 2.5 pF in well under a clock period.
-XPRV PRESERIES PRESETN VDD WELL sg13_hv_pmos w=8u l=0.4u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
-XPRO VOUT GATE PRESERIES WELL sg13_hv_pmos w=8u l=0.4u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+* The narrow devices and 15 kOhm of rhigh give 20 to 45 kOhm, so the loop, closed during the preset,
+* lifts VOUT 2 % above VDD with Im at the load plus about 1 uA, which the switch returns to VDD. A stiff
+* switch would let the loop wind up against it, and a softer one lets VOUT sag so far below VDD before
+* Im flows that the first transfers pull BOT below ground.
+XPRV PRESET_VDD PRESETN VDD WELL sg13_hv_pmos w=2u l=0.4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XPRR PRESET_VDD PRESERIES VSS rhigh w=0.5u l=5.5u
+XPRO VOUT GATE PRESERIES WELL sg13_hv_pmos w=2u l=0.4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * Discharge switch
 * 1u empties 2.5 pF from 1.8 V in well under 1 us
@@ -34,5 +38,6 @@ CWW WELL VSS 10f
 CWG GATE VSS 3f
 CWN GATEN VSS 2f
 CWS PRESERIES VSS 2f
+CWV PRESET_VDD VSS 2f
 
 .ends output_switch

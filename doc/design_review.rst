@@ -3,7 +3,8 @@ Design review
 
 The plan of the doubler was reviewed before design work by reviewers who had no part in it. They worked
 concrete cases through the plan by hand and reported only faults that they could show. A second round
-read the plan and the specification again and found cases DR12 to DR16. Each row below gives the failing
+read the plan and the specification again and found cases DR12 to DR16, and reviews of the first
+whole-circuit landing found DR17 to DR27. Each row below gives the failing
 case, its severity, the fix, and the test or run that covers it. A row marked "planned" names the part
 of the work that will cover it and stands on the pending list until then.
 
@@ -57,8 +58,9 @@ of the work that will cover it and stands on the pending list until then.
      - major
      - The n-wells of SW1 and SW4 sit on a well switch (the higher of TOP and VOUT), and VOUT is preset
        to VDD at enable.
-     - Own rows ``top_over`` and ``bot_min`` (``pump.top_over_mv`` at most 300 mV, ``pump.bot_min_mv``
-       at least -300 mV); the pump bench starts from 0 V.
+     - Own rows ``well_forward`` (``pump.well_fwd_mv``, the higher of TOP and VOUT less the well, at
+       most 300 mV over the whole run) and ``bot_min`` (``pump.bot_min_mv`` at least -300 mV); the pump
+       bench starts from 0 V. ``pump.top_over_mv`` stays printed for information (DR23).
    * - DR7
      - After EN falls at 1.8 V, the divider taps, thin-oxide tap switches and the amplifier input follow
        VOUT above 1.2 V for microseconds.
@@ -121,8 +123,9 @@ of the work that will cover it and stands on the pending list until then.
    * - DR15
      - The soft start ran out during PRESET, the integrator wound up, and VOUT overshot at each enable.
      - major
-     - The amplifier and the mirror are enabled only when PRESET ends (EN and not PRESET), so the
-       reference ramp starts with the pumping.
+     - The amplifier and the mirror start with the pump, and during the preset the loop regulates VOUT
+       against a preset switch of 20 to 45 kOhm, so it cannot wind up; the reference ramp starts at the
+       hand-over (DR20 to DR22).
      - Own row ``startup_peak`` (``pump.peak_pct``).
    * - DR16
      - The code changed at a CLK edge, about 3 ns before the pulse that it sets.
@@ -141,9 +144,69 @@ of the work that will cover it and stands on the pending list until then.
        traced by hand at a slow node crossing an inverter threshold); open.
      - Design notes, "Simulation time of the whole circuit, second round"; ``.ci/run`` prints the
        analysis time of every run; ``cpu_budget`` on the pending list.
+   * - DR18
+     - When PRESET ended, CTRL was still near 0 V, and the 10 uA load pulled VOUT from 1.18 V to 0.80 V
+       within 0.5 us. The first transfers then met TOP far above VOUT and pulled BOT to -0.30 V.
+     - blocker
+     - The pump and the loop run during the preset, with the precharge off, and the preset ends on
+       readiness (DR20 to DR22).
+     - Rows ``bot_min``, ``startup_time`` and ``startup_peak`` at every corner.
+   * - DR19
+     - The loop bench's operating point converged only through ngspice's transient fallback.
+     - major
+     - Every node of the frozen phase-A state gets a DC path.
+     - Row ``loop_phase_margin`` at every corner, without the fallback note in the log.
+   * - DR20
+     - A preset of two periods ended before the bias and the amplifier could deliver Im, so VOUT sagged.
+     - blocker
+     - The search logic ends the preset at the first CLK edge, at least two periods after the pump
+       starts, at which both comparators saw VOUT above VDD at the end of their section's recharge, so
+       the pump already carries the load; eight periods end it regardless. The search's settle wait
+       counts from there.
+     - Rows ``startup_time`` and ``bot_min`` at 4 MHz at every corner; ``tests/cal_search_tb.sv`` cases
+       on the preset.
+   * - DR21
+     - A soft start of 1 us over the whole output range entered the 2 % band too late at slow_cold.
+     - blocker
+     - The reference ramps from the preset level (VDD plus 4 % at the 1.5 V ratio) to VREF with a time
+       constant of about 0.35 us (0.5 us at slow_cold).
+     - Rows ``startup_time`` and ``startup_peak``.
+   * - DR22
+     - Handing over at the largest load overshoots at 1 uA, since the pump cannot sink.
+     - major
+     - The loop closed during the preset sets Im to the actual load; the preset switch of 20 to
+       45 kOhm returns the margin, and the hand-over comes as VOUT passes VDD, where Im equals the load.
+     - Row ``startup_peak`` at 1 uA at every corner.
+   * - DR23
+     - TOP above VOUT by more than 300 mV is built into a mid-scale search, while the hazard of DR6 is
+       junction forward bias.
+     - major
+     - The precharge is off during the preset. The row on TOP above VOUT is retired, since that figure
+       does not measure the hazard; ``pump.top_over_mv`` stays printed for information, and the new row
+       holds the forward bias of the SW1 and SW4 well junctions.
+     - Rows ``well_forward`` and ``bot_min`` over the search, the window and the held-code enable.
+   * - DR24
+     - At 4 s a period at tt and 6 s at slow_cold, the whole-circuit runs alone took most of the CI
+       budget.
+     - major
+     - 3 s a period at tt and 4.5 s elsewhere are the targets (DR17).
+     - ``.ci/run`` prints the analysis time of every run; ``cpu_budget`` on the pending list.
    * - DR25
      - The pump bench never printed ``settle_us``: ngspice read the ``>`` in a ``let`` as output
        redirection.
      - blocker
      - ``gt`` in place of ``>``; no other bench has a comparison inside a ``let``.
      - ``startup_time`` rows (``pump.settle_us``) in every pump run that finishes.
+   * - DR26
+     - At slow devices, 1.32 V and 85 C (2 MHz, 1.5 V, 10 uA) the search ended at code 0 with 28.7 mV of
+       ripple, where the precharge need is least.
+     - blocker
+     - The one-shot's width follows one rppd (code 0 at 1.3 to 1.6 ns at every corner); the need that
+       remains below code 0 is recorded in the design notes.
+     - Own rows ``precharge_floor_ripple`` and ``precharge_floor_code`` (slow_cold corner at 1.32 V and
+       85 C) and ``one_shot_floor`` on the sequence bench.
+   * - DR27
+     - At sf, 1.2 V, 27 C (2 MHz, 1.8 V, 10 uA) the search ended at code 7 with 30.7 mV of ripple.
+     - blocker
+     - Run at sf and fs in a configuration of their own; the term that grows is in the design notes.
+     - Rows ``ripple_skew`` and ``accuracy_skew`` of the skewed-process configuration.

@@ -14,11 +14,16 @@ module cal_search (
     input  logic       cmp_b,
     output logic [5:0] code,
     output logic       strobe_en,
-    output logic       done
+    output logic       done,
+    output logic       run_a,
+    output logic       run_b,
+    output logic       ready
 );
 
   localparam int SettlePeriods = 16;
   localparam int TrackPeriods = 6;
+  localparam int PresetMin = 2;
+  localparam int PresetMax = 8;
 
   typedef enum logic [2:0] {
     IDLE,
@@ -47,8 +52,40 @@ module cal_search (
     end
   end
 
+  // Start the pump and end the preset
+  // The pump starts at the first clock edge after EN; a run_a that goes metastable there only delays
+  // the start by one period. The preset ends at the first edge, at least two periods on, at which both
+  // comparators saw VOUT above VDD at the end of their section's recharge, so the pump already carries
+  // the load. PresetMax periods end it regardless, so a missing decision cannot hold the output in preset.
+  logic [3:0] preset_count;
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      run_a        <= 1'b0;
+      ready        <= 1'b0;
+      preset_count <= '0;
+    end else if (!en) begin
+      run_a        <= 1'b0;
+      ready        <= 1'b0;
+      preset_count <= '0;
+    end else begin
+      run_a <= 1'b1;
+      if (!ready) begin
+        if (preset_count != 4'(PresetMax)) preset_count <= preset_count + 1'b1;
+        if (preset_count >= 4'(PresetMin) && ((!cmp_a && !cmp_b) || preset_count >= 4'(PresetMax)))
+          ready <= 1'b1;
+      end
+    end
+  end
+
+  // Release section B half a period after A, when B is the incoming section
+  always_ff @(negedge clk or negedge rst_n) begin
+    if (!rst_n) run_b <= 1'b0;
+    else run_b <= run_a;
+  end
+
   logic active, sel_now, hold_now, load_now;
-  assign active   = en_sync[1] && pcen_sync[1];
+  assign active   = ready && pcen_sync[1];
   assign sel_now  = sel_sync[1];
   assign hold_now = hold_sync[1];
   assign load_now = load_sync[1];

@@ -6,10 +6,10 @@
 // them, so both vectors carry inverted levels there.
 module cal_search_cosim (
     input  logic [14:0] pins_in,
-    output logic [7:0]  pins_out
+    output logic [10:0] pins_out
 );
 
-  logic [7:0] outputs;
+  logic [10:0] outputs;
 
   cal_search search (
       .clk      (pins_in[14]),
@@ -22,9 +22,12 @@ module cal_search_cosim (
       .code_in  (pins_in[7:2]),
       .cmp_a    (~pins_in[1]),
       .cmp_b    (~pins_in[0]),
-      .code     (outputs[7:2]),
-      .strobe_en(outputs[1]),
-      .done     (outputs[0])
+      .code     (outputs[10:5]),
+      .strobe_en(outputs[4]),
+      .done     (outputs[3]),
+      .run_a    (outputs[2]),
+      .run_b    (outputs[1]),
+      .ready    (outputs[0])
   );
 
   // Invert the outputs for the boundary inverters

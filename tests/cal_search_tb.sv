@@ -7,14 +7,16 @@ module cal_search_tb;
   logic [5:0] code_in = '0;
   logic cmp_a, cmp_b;
   logic [5:0] code;
-  logic strobe_en, done;
+  logic strobe_en, done, run_a, run_b, ready;
   int best_a = 20, best_b = 20, failures = 0;
 
   cal_search dut (.*);
 
   // Plant: TOP rises above VOUT once the code passes the best one
-  assign cmp_a = code > best_a;
-  assign cmp_b = code > best_b;
+  // Until the preset ends the comparators see VDD against VOUT, and top_high stands for VOUT below VDD
+  logic top_high = 0;
+  assign cmp_a = top_high || (ready && code > best_a);
+  assign cmp_b = top_high || (ready && code > best_b);
 
   always #250 clk = ~clk;
 
@@ -42,12 +44,43 @@ module cal_search_tb;
     #1 check("outputs known in reset", (^{code, strobe_en, done}) !== 1'bx);
     rst_n = 1;
 
+    // End the preset on both decisions
+    best_a = 20;
+    best_b = 20;
+    @(posedge clk);
+    #1 en = 1;
+    @(posedge clk);
+    #1 check("pump runs from the first edge, preset holds", run_a && !ready && !strobe_en);
+    @(negedge clk);
+    #1 check("section B follows half a period later", run_b);
+    @(posedge clk);
+    #1 check("preset holds for two periods", !ready);
+    @(posedge clk);
+    #1 check("preset ends two periods after the first edge", ready);
+    en = 0;
+    repeat (2) @(posedge clk);
+    #1 check("EN low stops the pump", !run_a && !ready);
+    repeat (2) @(posedge clk);
+
+    // End the preset at its limit when TOP stays above VOUT
+    @(posedge clk);
+    top_high = 1;
+    #1 en = 1;
+    repeat (8) @(posedge clk);
+    check("preset holds while TOP is above VOUT", run_a && !ready);
+    @(posedge clk);
+    #1 check("preset ends at its limit", ready);
+    top_high = 0;
+    en = 0;
+    repeat (3) @(posedge clk);
+
     // Search for several best codes
     for (int target = 0; target < 64; target += 7) begin
       best_a = target;
       best_b = target;
       enable_and_wait(periods);
       check($sformatf("search reaches %0d within 1 LSB", target), done && (int'(code) >= target - 1) && (int'(code) <= target + 1));
+      $display("     search for %0d took %0d periods", target, periods);
       check($sformatf("search for %0d ends within 42 periods", target), periods <= 42);
       check("strobe off after done", !strobe_en);
       en = 0;
@@ -72,7 +105,7 @@ module cal_search_tb;
     best_a = 50;
     best_b = 50;
     enable_and_wait(periods);
-    check("hold skips the search", done && periods < 6 && code >= 24 && code <= 26);
+    check("hold skips the search", done && periods < 8 && code >= 24 && code <= 26);
     en = 0;
     repeat (3) @(posedge clk);
 
@@ -106,7 +139,7 @@ module cal_search_tb;
     load = 0;
     check("load sets the code", code == 33);
     enable_and_wait(periods);
-    check("loaded code is held at enable", done && code == 33 && periods < 6);
+    check("loaded code is held at enable", done && code == 33 && periods < 8);
 
     $display("%0d failures", failures);
     $finish;

@@ -152,6 +152,72 @@ iterate, with no predictor from the accepted time points, and has no device conv
 step that diverges leaves every shorter retry starting from the diverged iterate, and ngspice has no
 device to name ("cause unrecorded"). This was read, not tested, and the cause is not confirmed. The rows that rest on a stopped run have no figure and stay in `signoff/pending`.
 
+## Simulation stops, third round
+
+The whole-circuit runs still stop with "timestep too small ... cause unrecorded". Hand runs of the
+stopped signoff decks with every node saved put four stops (slow_cold at 1.26, 4.04 and 7.78 us, tt at
+4.52 us) where the one-shot's slow ramp tripped its threshold stage, and one (slow_cold at 13.5 us) where
+the clock generator's trigger RC node crossed its inverter. At each stop every rhigh and rppd of the
+circuit, also those far from the edge, printed "V(i1,c) voltage is greater than specified by vmax" from
+its compiled model. The Newton iterate of the failing step had therefore diverged over the whole
+circuit, and each shorter retry failed as well until the step reached 6e-21 s.
+
+In copies of the 4.04 us stop (slow_cold), run from 3.98 us:
+
+| Change | Result |
+|---|---|
+| none | stops at 4.036 us |
+| `.options klu`, `itl4=40` or `newtrunc` | stops at 4.036 us |
+| trapezoidal method | stops at 4.286 us |
+| `pivrel=0.1` | the operating point fails |
+| reltol 1e-4 | passes 4.5 us |
+| `rshunt=1e9` (1 nS from every node) | passes 4.5 us |
+| every `cap_cmim` replaced by a plain capacitor of the same value | passes 4.5 us |
+| every `cap_cmim` with 1 Ohm instead of the kit's 55 mOhm in series | passes 4.5 us |
+
+The kit's MIM model puts its capacitance behind 55 mOhm, and each stop sat on a node that a MIM loads
+(the one-shot's bank on its ramp, the MIM of the trigger RC) and that drives the gate of a stage of high
+gain. This points at the stiff node behind the MIM together with models that have no limiting of their
+own, but it is not proven. Neither of the two settings that are allowed in the product's simulation
+removes the stops. With `rshunt=1e9` whole runs stopped at 3.52 us (tt) and 13.5 us (slow_cold), and
+with `set xtrtol=7` the typical corner stopped at 1.75 us. reltol 1e-4 costs about 45 % more time,
+which CI cannot afford. 20 fF of MIM on the one-shot's threshold node moved one stop from 1.26 us to
+4.04 us. The configuration keeps reltol 3e-4 and rshunt 1e12, and a stopped run gives no figure.
+
+## Start-up from a closed loop
+
+After PRESET ended, CTRL still sat near 0 V, and the 10 uA load pulled the 2.5 pF output from 1.18 V to
+0.80 V within 0.5 us (DR18). The first transfers then met TOP far above VOUT and pulled BOT to -0.30 V.
+The loop now runs during the preset, and the preset ends on readiness.
+
+- The search logic starts section A at the first CLK edge after EN and B at the next falling edge, and
+  the amplifier and the mirror start with A, so the integrator cannot wind up before Im reaches VOUT.
+- The precharge stays off during the preset. The divider holds its 1.5 V ratio (2/5), and REF comes from
+  a string of five rhigh units on VDD whose two bottom units are 7 % long, so the loop aims at VDD plus
+  4 % whatever the target. The preset switch carries about 15 kOhm of rhigh, 20 to 45 kOhm in all, so
+  VOUT rises past VDD once Im exceeds the load and the switch returns only the margin.
+- During the preset both comparators decide at the end of their section's recharge, where TOP still sits
+  at VDD, so their decisions say whether VOUT is above VDD. The search logic ends the preset at the first
+  CLK edge, at least two periods after the pump started, at which both say so, and after eight periods
+  in any case. The search's settle wait counts from there, and the reference then ramps from its preset
+  level to VREF with a time constant of about 0.35 us.
+- During the preset the amplifier's degeneration is shorted and its tail current tripled, and its
+  output stage starts as before from CTRL at 0 V.
+
+Four earlier versions of this hand-over failed and are recorded here. A capacitive kick of REF to 1.1 VDD
+with a preset switch of about 100 kOhm let VOUT sag to 0.1 V at 10 uA, and BOT fell to -0.32 V at the
+first transfers. REF from strings of the 1.8 V ratio (1/3) left the amplifier's input pair at 0.37 V at
+slow_cold, too low for its tail, so CTRL took 3 us to reach the load. With the off state of the
+amplifier changed to hold both plates of the Miller capacitor at 0 V, CTRL started at the output stage's
+own level and Im overshot to the current limit, lifting VOUT to 1.76 V at fast_hot, 1 uA, above the
+1.5 V target. With the amplifier enabled at EN rather than with the pump, it wound CTRL up to the rail
+in the 0.5 us before the first transfer, and VOUT overshot by 7.4 % after the hand-over (fast_hot,
+2 MHz, 1.8 V, 10 uA). The acquisition times of these versions come from a scratch bench that feeds a
+copy of Im straight into VOUT (bias, amplifier, divider, V-to-I and output switch as transistors); with
+the version above it crossed VDD 0.5 to 1.9 us after the enable over the three corners at 1 and 10 uA.
+
+@STARTUP_RESULTS@
+
 ## One-shot width spreads with the corner
 
 The sequence bench (clock generator and one-shot, hand runs by `signoff sim` in a scratch copy) gave
