@@ -47,11 +47,15 @@ test: all
 	$(PYTHON) -m pytest -q tests
 
 # Run what CI runs
-# Every configuration runs even when an earlier one fails, and the first failure sets the exit status
+# The skewed-process configuration runs its two runs one after the other on one more core, beside the
+# main configuration. Every configuration runs even when another fails, and any failure sets the exit
+# status.
 check: test
 	$(PYTHON) scripts/layout_rules.py build/layout/flying_pair.gds
-	status=0; for config in signoff/flying_pair.toml signoff/skew.toml $(CONFIG); do \
-	  signoff run $$config || status=$$?; done; exit $$status
+	status=0; signoff run signoff/flying_pair.toml || status=$$?; \
+	signoff run -j 1 signoff/skew.toml > build/skew.log 2>&1 & skew=$$!; \
+	signoff run $(CONFIG) || status=$$?; \
+	wait $$skew || status=$$?; cat build/skew.log; exit $$status
 
 clean:
 	rm -rf build

@@ -175,6 +175,11 @@ In copies of the 4.04 us stop (slow_cold), run from 3.98 us:
 | every `cap_cmim` replaced by a plain capacitor of the same value | passes 4.5 us |
 | every `cap_cmim` with 1 Ohm instead of the kit's 55 mOhm in series | passes 4.5 us |
 
+In copies of the stop at 3.52 us (tt, 4 MHz, 1.5 V, 1 uA, circuit as landed, again at the one-shot's ramp),
+the one-shot's bank of plain capacitors instead of MIM let the run pass 4 us, while 500 Ohm between the
+ramp and the MIM bank moved the stop to 3.27 us, and switches that short the unused bank capacitors moved
+it to 2.52 us.
+
 The kit's MIM model puts its capacitance behind 55 mOhm, and each stop sat on a node that a MIM loads
 (the one-shot's bank on its ramp, the MIM of the trigger RC) and that drives the gate of a stage of high
 gain. This points at the stiff node behind the MIM together with models that have no limiting of their
@@ -182,7 +187,27 @@ own, but it is not proven. Neither of the two settings that are allowed in the p
 removes the stops. With `rshunt=1e9` whole runs stopped at 3.52 us (tt) and 13.5 us (slow_cold), and
 with `set xtrtol=7` the typical corner stopped at 1.75 us. reltol 1e-4 costs about 45 % more time,
 which CI cannot afford. 20 fF of MIM on the one-shot's threshold node moved one stop from 1.26 us to
-4.04 us. The configuration keeps reltol 3e-4 and rshunt 1e12, and a stopped run gives no figure.
+4.04 us.
+
+A step ceiling of 1 ns instead of the benches' 5 ns let four more stopped runs pass their stops (tt,
+2 MHz, 1.5 V, 10 uA at 4.02 us; a reduction run at tt, 4 MHz, 1.8 V at 2.27 us; sf at 4.50 us; the
+enable-toggle bench at tt at 3.52 us), as it did for two stops in the second round, but one run at
+slow_cold stopped with it at 6.78 us. The ceiling adds steps in the quiet part of every half period.
+With every whole-circuit run finishing, the CI runs would then need about 850 CPU-minutes, which on
+8 cores is past the 120 minutes of wall time after which CI is refused, so the benches keep 5 ns. The
+configuration keeps reltol 3e-4 and rshunt 1e12, and a stopped run gives no figure.
+
+## Simulation time, third round
+
+The preset counter and both run flip-flops moved from the clock generator into the search logic, which
+takes the clock generator from 230 to 166 MOSFETs and the schematic circuit from 483 to 427. The pump
+rows now simulate the extracted flying pair, whose multi-finger switches extract as one device a
+finger, so a whole-circuit run evaluates 498 MOSFETs. The pump run ends 5.5 us after the held-code enable
+instead of 6 us. A whole run of the circuit as landed at tt, 2 MHz, 1.8 V, 10 uA took
+1,224 s of analysis over 64 periods, 19.1 s a period, with seven to nine runs sharing the 8 cores, against
+15.4 s a period for the schematic core in the second round. A run at slow_cold, 4 MHz, 1.5 V, 1 uA took
+1,525 s (25.4 minutes) over 84 periods. The budget of 3 s a period at tt stays
+missed by more than six times, and `cpu_budget` stays on the pending list.
 
 ## Start-up from a closed loop
 
@@ -216,7 +241,25 @@ in the 0.5 us before the first transfer, and VOUT overshot by 7.4 % after the ha
 copy of Im straight into VOUT (bias, amplifier, divider, V-to-I and output switch as transistors); with
 the version above it crossed VDD 0.5 to 1.9 us after the enable over the three corners at 1 and 10 uA.
 
-@STARTUP_RESULTS@
+Whole pump runs outside CI of the circuit as landed (`signoff sim`, schematic blocks with the extracted
+flying pair, one thread each, four at a time, with a held-code window of 6 us instead of 5.5 us), for the
+held-code enable:
+
+| Run | Hand-over after EN | Start-up to 2 % | Peak | Lowest BOT | Search | Well forward bias |
+|---|---|---|---|---|---|---|
+| tt, 2 MHz, 1.8 V, 10 uA | 1.97 us | 3.51 us | 0.63 % | -202 mV | 38.9 periods | 449 mV |
+| fast_hot, 2 MHz, 1.5 V, 10 uA | 1.46 us | 1.96 us | 0.65 % | -156 mV | 37.9 periods | 399 mV |
+| slow_cold, 4 MHz, 1.5 V, 1 uA | 1.85 us | 4.49 us | 0.10 % | -316 mV | 43.4 periods | 598 mV |
+| tt, 4 MHz, 1.5 V, 1 uA | stopped at 3.52 us ("timestep too small") | | | | | |
+
+The sag is gone: after the hand-over VOUT dipped at most 18 mV below its level at the hand-over in these
+runs (0.37 V before), and the start-up figures meet their limits in the runs that finished. Three figures remain open. At slow_cold, 4 MHz and
+1 uA the comparators never saw VOUT above VDD at the first enable, so the preset ran to its eight-period
+limit and the search took 43.4 periods against 40; there the light load gives the integrator little error
+to act on. BOT reached -316 mV there. The well forward bias, the higher of TOP and VOUT less the well of
+SW1 and SW4, reached 399 to 598 mV, against the 300 mV of its row: the well switch only follows TOP once
+TOP is a PMOS threshold above VOUT, so each precharge that lifts TOP past VOUT leaves the junction
+forward-biased by up to about that threshold until the well catches up.
 
 ## One-shot width spreads with the corner
 
@@ -282,7 +325,12 @@ falling reset coupled 0.3 V below VSS when EN fell. The one-shot no longer has a
 bench (hand runs by `signoff sim`, reltol 3e-4) now finds 1.551 V (129 %) at the typical corner and
 1.619 V (123 %) at fast_hot, both in device xn5 of the clock generator's RUN_A flip-flop 2 ns after EN
 falls; at slow_cold the run stops at 4.03 us with "timestep too small". No node of the power stage or
-the divider came close. The row stays open.
+the divider came close.
+
+The run flip-flops have since moved into the search logic. The same bench at fast_hot (`signoff sim`,
+beside eleven other runs) now finds 121 % of VDD in device xn0 of the and4 that gates PRE_B, at
+0.251 us, the first CLK edge, while EN is still low; that stress was not traced further. The typical run stopped with "timestep too small" at 3.52 us and the slow_cold run
+was still going when its limit of 10.2 minutes stopped it. The row stays open.
 
 ## Loop bench operating point
 
