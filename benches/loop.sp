@@ -54,6 +54,12 @@ lfly topa topa_dc 1e6
 vinj ctrl ctrl_amp dc 0 ac 1
 iinj 0 ctrl dc 0 ac 0
 
+* Operating point iteration limits
+* Allow 400 Newton iterations for each gmin step. While gmin stepping loads every node, the amplifier's
+* gain node holds CTRL at its rail, and at slow_cold the default 50 iterations a step did not always
+* bring the loop back out, so the operating point fell to the transient fallback.
+.option itl2=400
+
 .control
 save v(ctrl) i(vinj) v(vout) v(mid) v(bota)
 op

@@ -20,7 +20,7 @@ ven en_s 0 pwl(0 0 {t_en} 0 {t_en+2n} {vdd} {t_off} {vdd} {t_off+2n} 0 {t_en2} 0
 ren en_s en_pin 1k
 vhold hold_s 0 pwl(0 0 {t_off} 0 {t_off+2n} {vdd})
 rhold hold_s hold_pin 1k
-vrst rst_s 0 pwl(0 0 0.3u 0 0.302u {vdd})
+vrst rst_s 0 pwl(0 0 0.1u 0 0.102u {vdd})
 rrst rst_s rst_pin 1k
 vsel sel_s 0 {target > 1.65 ? vdd : 0}
 rsel sel_s sel_pin 1k

@@ -16,7 +16,7 @@
 
 * Timeline: search within 40 periods, window 2 us later, 1 us off, held-code enable
 .param tper={1/fclk}
-.param t_en=1u
+.param t_en=0.3u
 .param t_win={t_en + 40*tper + 2u}
 .param t_off={t_win + 4*tper}
 .param t_en2={t_off + 1u}

@@ -16,7 +16,7 @@
 
 * Timeline: search, calibrated window, PCEN low, disabled window 2 us later
 .param tper={1/fclk}
-.param t_en=1u
+.param t_en=0.3u
 .param t_win={t_en + 40*tper + 2u}
 .param t_pc={t_win + 4*tper}
 .param t_dis={t_pc + 2u}

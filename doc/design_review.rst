@@ -154,7 +154,9 @@ of the work that will cover it and stands on the pending list until then.
    * - DR19
      - The loop bench's operating point converged only through ngspice's transient fallback.
      - major
-     - Every node of the frozen phase-A state gets a DC path.
+     - The frozen phase-A state already had a DC path at every node that a port reaches; gmin stepping
+       ran out of iterations, and the bench now allows 400 for each step. Two nodes held only by
+       leakage inside the output switch and the flying pair are still open.
      - Row ``loop_phase_margin`` at every corner, without the fallback note in the log.
    * - DR20
      - A preset of two periods ended before the bias and the amplifier could deliver Im, so VOUT sagged.

@@ -189,6 +189,11 @@ with `set xtrtol=7` the typical corner stopped at 1.75 us. reltol 1e-4 costs abo
 which CI cannot afford. 20 fF of MIM on the one-shot's threshold node moved one stop from 1.26 us to
 4.04 us.
 
+The stops also depend on where EN falls in the clock period. A CI run of commit 55d409c, whose pump bench
+raised EN at 1 us instead of 0.3 us, was stopped by hand after 24 minutes: each of the ten pump runs that
+had ended by then had stopped, among them tt, 2 MHz, 1.8 V, 10 uA at 3.52 us, which finishes with EN at
+0.3 us. The benches raise EN at 0.3 us again.
+
 A step ceiling of 1 ns instead of the benches' 5 ns let four more stopped runs pass their stops (tt,
 2 MHz, 1.5 V, 10 uA at 4.02 us; a reduction run at tt, 4 MHz, 1.8 V at 2.27 us; sf at 4.50 us; the
 enable-toggle bench at tt at 3.52 us), as it did for two stops in the second round, but one run at
@@ -202,11 +207,11 @@ configuration keeps reltol 3e-4 and rshunt 1e12, and a stopped run gives no figu
 The preset counter and both run flip-flops moved from the clock generator into the search logic, which
 takes the clock generator from 230 to 166 MOSFETs and the schematic circuit from 483 to 427. The pump
 rows now simulate the extracted flying pair, whose multi-finger switches extract as one device a
-finger, so a whole-circuit run evaluates 498 MOSFETs. The pump run ends 5.5 us after the held-code enable
-instead of 6 us. A whole run of the circuit as landed at tt, 2 MHz, 1.8 V, 10 uA took
-1,224 s of analysis over 64 periods, 19.1 s a period, with seven to nine runs sharing the 8 cores, against
+finger, so a whole-circuit run evaluates 498 MOSFETs. The pump run starts EN at 0.3 us instead of 1 us
+and ends 5.5 us after the held-code enable instead of 6 us. A whole run of the circuit as landed at tt, 2 MHz, 1.8 V, 10 uA took
+1,224 s of analysis over 61.6 periods, 19.9 s a period, with seven to nine runs sharing the 8 cores, against
 15.4 s a period for the schematic core in the second round. A run at slow_cold, 4 MHz, 1.5 V, 1 uA took
-1,525 s (25.4 minutes) over 84 periods. The budget of 3 s a period at tt stays
+1,525 s (25.4 minutes) over 79 periods. The budget of 3 s a period at tt stays
 missed by more than six times, and `cpu_budget` stays on the pending list.
 
 ## Start-up from a closed loop
@@ -241,9 +246,8 @@ in the 0.5 us before the first transfer, and VOUT overshot by 7.4 % after the ha
 copy of Im straight into VOUT (bias, amplifier, divider, V-to-I and output switch as transistors); with
 the version above it crossed VDD 0.5 to 1.9 us after the enable over the three corners at 1 and 10 uA.
 
-Whole pump runs outside CI of the circuit as landed (`signoff sim`, schematic blocks with the extracted
-flying pair, one thread each, four at a time, with a held-code window of 6 us instead of 5.5 us), for the
-held-code enable:
+Whole pump runs outside CI of the circuit and pump bench as landed (`signoff sim`, schematic blocks with
+the extracted flying pair, one thread each, four at a time), for the held-code enable:
 
 | Run | Hand-over after EN | Start-up to 2 % | Peak | Lowest BOT | Search | Well forward bias |
 |---|---|---|---|---|---|---|
@@ -335,9 +339,17 @@ was still going when its limit of 10.2 minutes stopped it. The row stays open.
 ## Loop bench operating point
 
 In CI the operating point of the loop bench at one corner converged only through ngspice's transient
-fallback. The frozen phase-A state leaves the idle section's TOP and well nodes held only by capacitance
-and leakage, which is the likely cause. The phase margins are 56.7 to 102 degrees at all corners, but an
-operating point with a settled node set is still to be shown.
+fallback, and with the circuits of that time the fallback was reproduced at slow_cold, 1.5 V, 1 uA. gmin
+stepping pulls the amplifier's gain node down until CTRL sits at its rail, and
+bringing the loop back out near 5e-8 S took more than the default 50 Newton iterations a step. True gmin
+and source stepping then failed as well, and the fallback's 1 us transient returned VOUT near 0.9 V,
+because the 1 MH inductor across the flying capacitor carries almost no current in that time. The bench
+now allows 400 iterations for each gmin step (`itl2`). With it, `signoff sim` of the loop bench on the
+circuit as landed converged without the fallback at all 12 conditions of the row and at 587 of 588
+points perturbed by up to 1 C and 6 mV, with the same figures (phase margin 55.0 to 101.5 degrees). The
+one miss stalls near 2e-11 S on nodes that only leakage holds: the well of SW1A and SW4A, which sits
+0.36 to 0.49 V below TOPA and VOUT, and the series node of the output switch's preset path while PRESET
+is low. Those nodes need a DC path inside their own blocks, which is listed as open.
 
 ## Trapezoidal integration at the slow corner
 
