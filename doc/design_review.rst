@@ -203,12 +203,14 @@ of the work that will cover it and stands on the pending list until then.
      - At slow devices, 1.32 V and 85 C (2 MHz, 1.5 V, 10 uA) the search ended at code 0 with 28.7 mV of
        ripple, where the precharge need is least.
      - blocker
-     - The one-shot's width follows one rppd (code 0 at 1.3 to 1.6 ns at every corner); the need that
-       remains below code 0 is recorded in the design notes.
+     - The one-shot's width follows one rppd (code 0 at 1.3 to 1.6 ns at every corner). The search still
+       ends at code 0 at fast_hot, 1.5 V in CI, so the range does not yet reach below the least need;
+       open.
      - Own rows ``precharge_floor_ripple`` and ``precharge_floor_code`` (slow_cold corner at 1.32 V and
        85 C) and ``one_shot_floor`` on the sequence bench.
    * - DR27
      - At sf, 1.2 V, 27 C (2 MHz, 1.8 V, 10 uA) the search ended at code 7 with 30.7 mV of ripple.
      - blocker
-     - Run at sf and fs in a configuration of their own; the term that grows is in the design notes.
+     - Run at sf and fs in a configuration of their own. The sf run stops early in CI, so the term that
+       grows is not found yet; open.
      - Rows ``ripple_skew`` and ``accuracy_skew`` of the skewed-process configuration.

@@ -9,8 +9,12 @@ the charge-sharing step never reaches the output. A calibration search in System
 width at enable from comparator samples of the step, then holds it. The technique follows "Low Ripple
 Current Mode Charge Pumps with Parasitics Precharge" (Grodzicki and Pleskacz), sections III to V.
 
-Every block is a hand-written SPICE subcircuit of kit devices under `circuit/`. The search logic runs in
-ngspice through d_cosim and Icarus Verilog, with kit standard cells at its boundary.
+Every block is a hand-written SPICE subcircuit of kit devices under `circuit/`. The flying pair, both
+sections with their switches and precharge sources, is also drawn by a Magic script from the kit's device
+generators, and the whole-circuit runs simulate its extracted netlist. The search logic runs in ngspice
+through d_cosim and Icarus Verilog, with kit standard cells at its boundary. It also starts the pump and
+ends the output preset once both comparators see VOUT above VDD, so the regulation loop already carries
+the load when the reference ramp begins.
 
 ```
  CLK ──► clock_gen ──► RECH_A/B, XFER_A/B, PRE_A/B, STR_A/B, PRESET ─────────┐
@@ -28,56 +32,55 @@ ngspice through d_cosim and Icarus Verilog, with kit standard cells at its bound
 ## Results
 
 Only `SIGNOFF PASS` from `signoff run` signs the design off; the table shows where the design stands.
-The whole-circuit figures come from the schematic, simulated with the gear method at reltol
-3e-4. "CI run" is `.ci/run` on a clean clone of commit 0de482e (SIGNOFF OPEN, 53 minutes of wall time on
-8 cores, 345 CPU-minutes of analysis); its table is `build/signoff/doubler/spec/table.md`. A range covers
-the 14 of the 32 pump runs that finished: every typical and fast_hot condition except tt, 1.5 V, 10 uA at
-both clocks. Every slow_cold run stops early (see below).
+"CI run" is `.ci/run` on a clean clone of commit 96f1910 (SIGNOFF PASS for the flying pair, SIGNOFF OPEN for the doubler and the skewed-process configuration, 73 minutes of wall time on 8 cores, 499 CPU-minutes of analysis); its table is
+`build/signoff/doubler/spec/table.md`. The whole-circuit rows simulate the schematic blocks with the
+extracted flying pair, with the gear method at reltol 3e-4. Many whole-circuit runs stop with "timestep
+too small" and give no figure (see below), so a range covers only the runs that finished.
 
 | Figure | Limit | Result | Run |
 |---|---|---|---|
-| Output error, tt, 2 MHz, 1.8 V, 10 uA | within 3 % | -0.057 %, met | CI run, pump bench (row `function_typical`) |
-| Output error, finished runs | within 3 % | -0.065 to 0.141 % | CI run, pump bench |
-| Ripple, finished runs | at most 25 mV | 3.6 to 20.2 mV (worst at tt, 2 MHz, 1.8 V, 10 uA) | CI run, pump bench |
-| Start-up with the held code, finished runs | at most 5 us | 2.19 to 4.52 us | CI run, pump bench |
-| Supply current at 1.5 V, 10 uA | at most 90 uA | 60.2 uA (2 MHz) and 70.5 uA (4 MHz) at fast_hot; the tt runs stopped | CI run, pump bench |
-| Ripple reduction against PCEN low, tt, 10 uA, 1.8 V | at least 30 % | 82.5 % (2 MHz), 86.7 % (4 MHz); the 1.5 V runs stopped | CI run, reduction bench |
-| Search time, finished runs | at most 40 periods | 36.5 to 36.6 periods | CI run, pump bench |
-| Peak after the held-code enable, finished runs | at most 3 % above target | 1.0 % | CI run, pump bench |
-| Mirror headroom, VCASC kick, window drift, off-state residue | own rows | at least 478 mV; at most 10.9 mV, 0.092 mV, 0.79 mV | CI run, pump bench |
-| TOP above VOUT after the preset | own row, 300 mV | 634 to 1124 mV, unmet | CI run, pump bench |
-| Lowest BOT | own row, -300 mV | -301.5 mV at tt, 2 MHz, 1.8 V, 10 uA, unmet; -295 mV or higher elsewhere | CI run, pump bench |
-| Thin-oxide stress at an EN toggle | own row, 100 % of VDD | 129 % (tt), 123 % (fast_hot), unmet; slow_cold stopped | CI run, enable-toggle bench |
-| Loop phase margin, worst | at least 50 deg | 56.7 deg (fast_hot, 1.5 V, 1 uA) | CI run, loop bench, 12 runs |
-| Bias start-up, worst | at most 1 us | 0.55 us (slow_cold) | CI run, bias_startup bench |
-| A to B coupling of the drawn flying pair, extracted | at most 10 fF | 0 fF at every corner; BOT load 390.1 fF and TOP load 257.8 fF against 400 fF | flying pair configuration, coupling bench |
-| Calibration search, Icarus | within 1 LSB in 42 periods | 0 failures in 25 checks | CI run, `tests/cal_search_tb.sv` |
+| Output error, tt, 2 MHz, 1.8 V, 10 uA | within 3 % | -0.058 %, met | CI run, pump bench (row `function_typical`), extracted core |
+| Output error, finished runs | within 3 % | -0.16 to 0.27 % in the 14 of 32 pump runs that finished (all 8 at fast_hot, 2 at tt, 3 at slow_cold, 1 mismatch sample) | CI run, pump bench, extracted core |
+| Ripple, finished runs | at most 25 mV | 11.5 to 19.9 mV at tt and fast_hot, 26.2 mV at fast_hot, 4 MHz, 1.8 V, 10 uA; 33.4 and 37.7 mV at slow_cold, 2 MHz, 10 uA, and 88.4 mV in one mismatch sample; unmet | CI run, pump bench, extracted core |
+| Start-up with the held code, finished runs | at most 5 us | 1.46 to 4.49 us; unmet at slow_cold, 2 MHz, 10 uA (5.35 us at 1.8 V, not in the band at 1.5 V) | CI run, pump bench, extracted core |
+| Peak after the held-code enable, finished runs | at most 3 % above target | at most 2.36 %, except 3.67 % at fast_hot, 2 MHz, 1.8 V, 1 uA (unmet) | CI run, pump bench, extracted core |
+| Search time, finished runs | at most 40 periods | 37.9 to 38.9 periods at tt and fast_hot; 40.9 to 43.4 at slow_cold (unmet), where the preset runs long | CI run, pump bench |
+| Lowest BOT, every run | own row, at least -300 mV | -24 to -325 mV; unmet at tt and slow_cold, 4 MHz | CI run, pump bench |
+| Well forward bias of SW1 and SW4, every run | own row, at most 300 mV | 244 to 598 mV, unmet | CI run, pump bench |
+| Supply current at 1.5 V, 10 uA, tt | at most 90 uA | both runs stopped; 60.1 uA at fast_hot, 2 MHz | CI run, pump bench |
+| Ripple reduction against PCEN low, tt | at least 30 % | 86.7 % at 2 MHz, 1.8 V; the other three runs stopped | CI run, reduction bench |
+| Thin-oxide stress at an EN toggle | own row, 100 % of VDD | 121 % (fast_hot) and 131 % (slow_cold) at the first CLK edge, unmet; the tt run stopped | CI run, enable-toggle bench |
+| Loop phase margin, worst | at least 50 deg | 55.0 deg (fast_hot, 1.5 V, 1 uA); 12 runs, 55.0 to 101.5 deg | CI run, loop bench, schematic |
+| Bias start-up, worst | at most 1 us | 0.55 us (slow_cold) | CI run, bias_startup bench, schematic |
+| One-shot pulse at code 63 and code 0 | own rows, at most 35 ns and 2.5 ns | 23.0 to 31.8 ns and 1.33 to 1.65 ns, met | CI run, sequence bench, schematic |
+| A to B coupling of the drawn flying pair | at most 10 fF | 0 fF at every corner; BOT 390 fF and TOP 258 fF against 400 fF | CI run, flying pair configuration, extracted |
+| Ripple at sf and fs, 2 MHz, 1.8 V, 10 uA | own row, at most 25 mV | 20.8 mV at fs; the sf run stopped at 4.50 us | CI run, skewed-process configuration |
+| Calibration search, Icarus | within 1 LSB in 42 periods | 0 failures | CI run, `tests/cal_search_tb.sv` |
 
-A whole pump run costs 14 to 17 s of one thread per switching period against the budget of 3 s at tt
-and 4.5 s elsewhere. All 16 slow_cold runs (mismatch samples included) and the two tt runs at 1.5 V,
-10 uA stop with "timestep too small" (the stops traced by hand sit where a slow node crosses an inverter
-threshold), so their rows have no figure; `doc/design_notes.md` (simulation time, second round) records the measurements and the
-diagnosis so far. `signoff/pending` lists every open row and every part not built yet, with its reason,
-and `doc/design_review.rst` the review cases with the run that covers each.
+A whole pump run costs 17 to 20 s of one thread per switching period against the budget of 3 s at tt
+and 4.5 s elsewhere. In the CI run 19 of the 33 pump runs stopped with "timestep too small", among them six of the eight typical runs, 7 of the 8 mismatch samples and the sf run, so their rows have no figure there. The design notes (simulation stops, third round) record the diagnosis so
+far, and `signoff/pending` lists every open row and every part not built yet, with its reason;
+`doc/design_review.rst` lists the review cases with the run that covers each.
 
 ## Set-up and use
 
-The project needs ngspice 45 with d_cosim, Icarus Verilog, the IHP SG13G2 kit under `$PDK_ROOT`, Python 3
-with NumPy and pytest, and `signoff`, the project's sign-off command (`signoff help`). Its last line is
+The project needs ngspice 45 with d_cosim, Icarus Verilog, Magic, the IHP SG13G2 kit under `$PDK_ROOT`,
+Python 3 with NumPy, pytest and the klayout module, and `signoff`, the project's sign-off command
+(`signoff help`). Its last line is
 the verdict, and only `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that every failure is on the
 pending list.
 
 Two commands do all set-up and checking on a fresh machine:
 
 ```
-make sim      # build the search logic, run the pump bench at the typical corner, print its figures
-make check    # what CI runs: the tests of the project's own code, then signoff run
+make sim      # build the search logic and the layout, run the pump bench at the typical corner
+make check    # what CI runs: the tests, the layout rules, then signoff run on every configuration
 ```
 
-`make sim` runs one condition of the pump bench to the end (about 17 minutes of one thread at the typical
+`make sim` runs one condition of the pump bench to the end (about 22 minutes of one thread at the typical
 corner); choose it with `CORNER`, `FCLK`, `TARGET` and `ILOAD`, for example
-`make sim CORNER=slow_cold FCLK=4e6`. `make check` runs about 40 whole-circuit runs; on 8 cores it takes
-about an hour or more.
+`make sim CORNER=slow_cold FCLK=4e6`. `make check` runs about 40 whole-circuit runs of the main
+configuration and two of the skewed-process one; on 8 cores it took 73 minutes in the CI run of commit 96f1910.
 
 ## Layout of the repository
 
@@ -86,10 +89,10 @@ about an hour or more.
 | `circuit/` | one SPICE subcircuit per block, and `doubler.spice`, the analog top |
 | `layout/` | the Magic script that draws the flying pair (`make layout`), described in "Flying pair layout" under `doc/` |
 | `rtl/` | the calibration search and its co-simulation wrapper |
-| `benches/` | ngspice decks: pump, reduction, loop, bias_startup, en_toggle, and the block benches stage and sequence |
+| `benches/` | ngspice decks: pump, reduction, loop, bias_startup, en_toggle, sequence, coupling, and the block bench stage |
 | `scripts/` | `lv_stress.py`, the thin-oxide stress measurement of the enable-toggle bench; `layout_rules.py`, the latch-up tie and wide-metal spacing rules on a GDS; `layout_png.py`, the layout picture |
-| `tests/` | pytest tests of the scripts and the Icarus testbench of the search |
-| `signoff/` | the locked limits, the configuration and the pending list |
+| `tests/` | pytest tests of the scripts, the Icarus testbench of the search, and the planted faults under `tests/faults/` |
+| `signoff/` | the locked limits, the configurations (`doubler.toml`, `flying_pair.toml` for the drawn core, `skew.toml` for the skewed process corners) and the pending list |
 | `doc/` | design notes and the design review |
 
 ## Pins

@@ -265,6 +265,14 @@ SW1 and SW4, reached 399 to 598 mV, against the 300 mV of its row: the well swit
 TOP is a PMOS threshold above VOUT, so each precharge that lifts TOP past VOUT leaves the junction
 forward-biased by up to about that threshold until the well catches up.
 
+## Ripple at the slow corner
+
+The CI run of commit 96f1910 gave the first whole pump runs at slow_cold that finished, and their ripple
+is over the limit: 33.4 mV (2 MHz, 1.8 V, 10 uA, code 31), 37.7 mV (2 MHz, 1.5 V, 10 uA, code 14) and
+88.4 mV in mismatch sample 6 of the first, against 12.0 to 19.2 mV at 1 uA. The least mirror headroom
+there was 232 mV, close to its 200 mV row, and the runs at 4 MHz and 10 uA showed about 74 mV in their
+window before they stopped. Which term of the ripple budget grows was not traced yet; the row stays open.
+
 ## One-shot width spreads with the corner
 
 The sequence bench (clock generator and one-shot, hand runs by `signoff sim` in a scratch copy) gave
