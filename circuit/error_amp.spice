@@ -42,8 +42,8 @@ XRS2 S2 TAIL VSS rhigh w=0.5u l=31u
 
 * Fast acquisition during the preset
 * CTRL starts at zero and must reach the level of the load before the preset ends. While PRESET holds,
-* the degeneration is shorted and the tail current is tripled, so the integrator slews about four times
-* faster; the preset switch's load keeps that loop stable.
+* the degeneration is shorted and the tail current is tripled, so the integrator slews faster; the
+* preset switch's load keeps that loop stable.
 XDEGS S1 PRESET S2 VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XM5P TAIL PRESET TAILP VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XM6P TAILP VBN VSS VSS sg13_lv_nmos w=8u l=2u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u

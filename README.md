@@ -44,18 +44,18 @@ too small" and give no figure (see below), so a range covers only the runs that 
 | Ripple, finished runs | at most 25 mV | 11.5 to 19.9 mV at tt and fast_hot, 26.2 mV at fast_hot, 4 MHz, 1.8 V, 10 uA; 33.4 and 37.7 mV at slow_cold, 2 MHz, 10 uA, and 88.4 mV in one mismatch sample; unmet | CI run, pump bench, extracted core |
 | Start-up with the held code, finished runs | at most 5 us | 1.46 to 4.49 us; unmet at slow_cold, 2 MHz, 10 uA (5.35 us at 1.8 V, not in the band at 1.5 V) | CI run, pump bench, extracted core |
 | Peak after the held-code enable, finished runs | at most 3 % above target | at most 2.36 %, except 3.67 % at fast_hot, 2 MHz, 1.8 V, 1 uA (unmet) | CI run, pump bench, extracted core |
-| Search time, finished runs | at most 40 periods | 37.9 to 38.9 periods at tt and fast_hot; 40.9 to 43.4 at slow_cold (unmet), where the preset runs long | CI run, pump bench |
-| Lowest BOT, every run | own row, at least -300 mV | -24 to -325 mV; unmet at tt and slow_cold, 4 MHz | CI run, pump bench |
-| Well forward bias of SW1 and SW4, every run | own row, at most 300 mV | 244 to 598 mV, unmet | CI run, pump bench |
-| Supply current at 1.5 V, 10 uA, tt | at most 90 uA | both runs stopped; 60.1 uA at fast_hot, 2 MHz | CI run, pump bench |
-| Ripple reduction against PCEN low, tt | at least 30 % | 86.7 % at 2 MHz, 1.8 V; the other three runs stopped | CI run, reduction bench |
-| Thin-oxide stress at an EN toggle | own row, 100 % of VDD | 121 % (fast_hot) and 131 % (slow_cold) at the first CLK edge, unmet; the tt run stopped | CI run, enable-toggle bench |
+| Search time, finished runs | at most 40 periods | 37.9 to 38.9 periods at tt and fast_hot; 40.9 to 43.4 at slow_cold (unmet), where the preset runs long | CI run, pump bench, extracted core |
+| Lowest BOT, every run | own row, at least -300 mV | -24 to -325 mV; unmet at tt and slow_cold, 4 MHz | CI run, pump bench, extracted core |
+| Well forward bias of SW1 and SW4, every run | own row, at most 300 mV | 244 to 598 mV, unmet | CI run, pump bench, extracted core |
+| Supply current at 1.5 V, 10 uA, tt | at most 90 uA | both runs stopped; 60.1 uA at fast_hot, 2 MHz | CI run, pump bench, extracted core |
+| Ripple reduction against PCEN low, tt | at least 30 % | 86.7 % at 2 MHz, 1.8 V; the other three runs stopped | CI run, reduction bench, extracted core |
+| Thin-oxide stress at an EN toggle | own row, 100 % of VDD | 121 % (fast_hot) and 131 % (slow_cold) at the first CLK edge, unmet; the tt run stopped | CI run, enable-toggle bench, extracted core |
 | Loop phase margin, worst | at least 50 deg | 55.0 deg (fast_hot, 1.5 V, 1 uA); 12 runs, 55.0 to 101.5 deg | CI run, loop bench, schematic |
 | Bias start-up, worst | at most 1 us | 0.55 us (slow_cold) | CI run, bias_startup bench, schematic |
 | One-shot pulse at code 63 and code 0 | own rows, at most 35 ns and 2.5 ns | 23.0 to 31.8 ns and 1.33 to 1.65 ns, met | CI run, sequence bench, schematic |
 | A to B coupling of the drawn flying pair | at most 10 fF | 0 fF at every corner; BOT 390 fF and TOP 258 fF against 400 fF | CI run, flying pair configuration, extracted |
-| Ripple at sf and fs, 2 MHz, 1.8 V, 10 uA | own row, at most 25 mV | 20.8 mV at fs; the sf run stopped at 4.50 us | CI run, skewed-process configuration |
-| Calibration search, Icarus | within 1 LSB in 42 periods | 0 failures | CI run, `tests/cal_search_tb.sv` |
+| Ripple at sf and fs, 2 MHz, 1.8 V, 10 uA | own row, at most 25 mV | 20.8 mV at fs; the sf run stopped at 4.50 us | CI run, skewed-process configuration, extracted core |
+| Calibration search, Icarus | within 1 LSB in 42 periods | 0 failures | CI run, `tests/cal_search_tb.sv`, RTL |
 
 A whole pump run costs 17 to 20 s of one thread per switching period against the budget of 3 s at tt
 and 4.5 s elsewhere. In the CI run 19 of the 33 pump runs stopped with "timestep too small", among them six of the eight typical runs, 7 of the 8 mismatch samples and the sf run, so their rows have no figure there. The design notes (simulation stops, third round) record the diagnosis so
