@@ -21,7 +21,7 @@ XLN2 GATEN PRESETN VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2
 * Two devices in series, because WELL and GATE float while VOUT is within a threshold of VDD. The VDD-side device
 * is then held off by PRESETN, and the VOUT-side device by GATE once VOUT is more than a threshold above VDD.
 * The narrow devices and 15 kOhm of rhigh give 20 to 45 kOhm, so the loop, closed during the preset,
-* lifts VOUT 2 % above VDD with Im at the load plus about 1 uA, which the switch returns to VDD. A stiff
+* can lift VOUT past VDD, and the switch returns only the excess of Im over the load to VDD. A stiff
 * switch would let the loop wind up against it, and a softer one lets VOUT sag so far below VDD before
 * Im flows that the first transfers pull BOT below ground.
 XPRV PRESET_VDD PRESETN VDD WELL sg13_hv_pmos w=2u l=0.4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
