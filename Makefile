@@ -4,7 +4,7 @@ PYTHON ?= python3
 CONFIG := signoff/doubler.toml
 CORNER ?= tt
 
-.PHONY: all rtl layout layout-check layout-png sim test check clean
+.PHONY: all rtl layout layout-check layout-png sim crossings test check clean
 
 all: rtl layout
 
@@ -41,6 +41,15 @@ ILOAD ?= 1e-5
 
 sim: all
 	signoff sim $(CONFIG) pump --corner $(CORNER) --samples 0 --at fclk=$(FCLK) --at target=$(TARGET) --at iload=$(ILOAD) --out build/sim
+
+# Run the block benches at the crossings of the ranges, and the pump where headroom is tightest
+# It runs outside CI, and doc/crossings.md records its results.
+crossings: all
+	status=0; \
+	signoff sim signoff/crossings.toml loop bias_startup sequence --out build/crossings/blocks || status=$$?; \
+	signoff sim signoff/crossings.toml pump --corner ff_low_hot --samples 0 --at fclk=2e6 --at target=1.8 \
+		--at iload=1e-5 --out build/crossings/pump || status=$$?; \
+	exit $$status
 
 # Run the tests of the project's own code
 test: all

@@ -26,9 +26,11 @@
 
 .control
 save all
-tran 0.5n $&t_stop 0 5n
+* Cap the step at 0.5 ns, since a failed step over a self-timed edge (the trigger RC, the one-shot ramp)
+* leaves its diverged iterate to every retry and stops the run
+tran 0.5n $&t_stop 0 0.5n
 meas tran vout_at_off find v(vout) at=$&t_off
 write en_toggle.raw
-rusage time
+rusage time traniter tranpoints
 .endc
 .end

@@ -34,7 +34,9 @@
 
 .control
 save v(vout) v(xdut.topa) v(xdut.topb) v(xdut.bota) v(xdut.botb) v(xdut.xpair.wella) v(xdut.xpair.wellb) v(xdut.vcasc) v(xdut.ctrl) v(xdut.vbpre) v(vdd_ip) v(done) v(xdut.code5) v(xdut.code4) v(xdut.code3) v(xdut.code2) v(xdut.code1) v(xdut.code0) i(vsup)
-tran 0.5n $&t_stop 0 5n
+* Cap the step at 0.5 ns, since a failed step over a self-timed edge (the trigger RC, the one-shot ramp)
+* leaves its diverged iterate to every retry and stops the run
+tran 0.5n $&t_stop 0 0.5n
 
 * Read the searched code
 let half_vdd = vdd / 2
@@ -109,6 +111,6 @@ let peak_pct = 100 * (vout_peak - target) / target
 print settle_us peak_pct
 
 * Report the simulation time
-rusage time
+rusage time traniter tranpoints
 .endc
 .end

@@ -30,7 +30,9 @@
 
 .control
 save v(vout)
-tran 0.5n $&t_stop 0 5n
+* Cap the step at 0.5 ns, since a failed step over a self-timed edge (the trigger RC, the one-shot ramp)
+* leaves its diverged iterate to every retry and stops the run
+tran 0.5n $&t_stop 0 0.5n
 
 * Compare the two windows
 let w_end = t_win + 4 * tper
@@ -42,6 +44,6 @@ let reduction_pct = 100 * (1 - cal_pp / dis_pp)
 print calibrated_mv disabled_mv reduction_pct
 
 * Report the simulation time
-rusage time
+rusage time traniter tranpoints
 .endc
 .end

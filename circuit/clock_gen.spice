@@ -30,7 +30,13 @@ XXFERD1 STATE_RC_N STATE VDD VSS sg13g2_inv_1
 XXFERR STATE_RC_N STATE_RC VSS rhigh w=0.5u l=10u
 XXFERC STATE_RC VSS cap_cmim w=8u l=8u
 XXFERD2 STATE_XFER STATE_RC VDD VSS sg13g2_inv_1
-XBREAK STATE_BREAK STATE_XFER VDD VSS sg13g2_buf_1
+* STATE_BREAK lags STATE_XFER by a whole stage, so that the delivering section keeps its cascode and SW4
+* until the new section carries Im. With only a buffer between them, Im had no path for several ns at
+* each transfer and the load pulled VOUT down by up to 30 mV at 10 uA.
+XBREAKD1 STATE_BREAK_RC_N STATE_XFER VDD VSS sg13g2_inv_1
+XBREAKR STATE_BREAK_RC_N STATE_BREAK_RC VSS rhigh w=0.5u l=10u
+XBREAKC STATE_BREAK_RC VSS cap_cmim w=8u l=8u
+XBREAKD2 STATE_BREAK STATE_BREAK_RC VDD VSS sg13g2_inv_1
 XRECHD1 BREAK_RC_N STATE_BREAK VDD VSS sg13g2_inv_1
 XRECHR BREAK_RC_N BREAK_RC VSS rhigh w=0.5u l=10u
 XRECHC BREAK_RC VSS cap_cmim w=8u l=8u
@@ -42,7 +48,7 @@ XTRIGX TRIG_RAW CLK_DELAYED STATE VDD VSS sg13g2_xor2_1
 XTRIG TRIG TRIG_RAW EN VDD VSS sg13g2_and2_1
 
 * Transfer
-* XFER_X rises with STATE_XFER and XFER_Y falls with STATE_BREAK, a buffer later
+* XFER_X rises with STATE_XFER and XFER_Y falls with STATE_BREAK, one delay stage later
 XXFERAN XFERA_N STATE_XFER STATE_BREAK RUN_A_EN VDD VSS sg13g2_o21ai_1
 XXFERA XFERA XFERA_N VDD VSS sg13g2_inv_1
 XXFERB XFERB STATE_XFER STATE_BREAK RUN_B_N VDD VSS sg13g2_a21oi_1

@@ -139,10 +139,12 @@ of the work that will cover it and stands on the pending list until then.
        transient row had a figure; looser tolerances stopped the runs with "timestep too small".
      - blocker
      - Fewer devices (551 to 483 MOSFETs: a one-shot without flip-flop or hysteresis loop, smaller clock
-       gates, inverters at the co-simulation boundary), a damped supply decoupling, reltol 3e-4. Still
-       14 to 17 s a period, and 18 of the 32 pump runs in CI stop with "timestep too small" (those
-       traced by hand at a slow node crossing an inverter threshold); open.
-     - Design notes, "Simulation time of the whole circuit, second round"; ``.ci/run`` prints the
+       gates, inverters at the co-simulation boundary), a damped supply decoupling, reltol 3e-4, and a
+       flying pair extracted as 46 MOSFETs instead of 76. The stops came from a failed step over a
+       self-timed edge, whose diverged iterate ngspice hands to every retry; the benches cap the step
+       at 0.5 ns and restart it along the pin edges and across the trigger RC. Still 16 to 20 s a
+       period; the budget is open.
+     - Design notes, "Simulation stops, fourth round" and "Simulation time, fourth round"; ``.ci/run`` prints the
        analysis time of every run; ``cpu_budget`` on the pending list.
    * - DR18
      - When PRESET ended, CTRL was still near 0 V, and the 10 uA load pulled VOUT from 1.18 V to 0.80 V

@@ -282,7 +282,9 @@ proc section {s} {
     pin BOT$s m5 [expr {($x_first + $x_last) / 2 + 10}] [expr {($bot_spine_lo + $bot_spine_hi) / 2}]
 
     # Device row
+    # Every transistor stands on one foot line, so that the tall wide-finger devices grow away from the tracks.
     set yd [expr {$track_base + 33.0}]
+    set foot [expr {$yd - 7.5}]
     set gap 4.0
     set cursor -150.0
 
@@ -298,12 +300,14 @@ proc section {s} {
     set cursor [expr {$xh + 8.1 + $gap}]
 
     # Switches, well switch, steering cascode and precharge source
+    # LV PMOS fingers stay at 15 um or less, since the kit's PSP model loses current per micrometre above
+    # about 15 um a finger (30 um in one finger carries less than 15 um in two).
     set devices {
-        sg13_hv_pmos 200 0.4 20 {TOP G1 VDD WELL} sw1
+        sg13_hv_pmos 200 0.4 8 {TOP G1 VDD WELL} sw1
         sg13_hv_pmos 8 0.4 1 {VOUT G4 TOP WELL} sw4
         sg13_hv_pmos 4 0.4 1 {WELL VOUT TOP WELL} ws1
         sg13_hv_pmos 4 0.4 1 {WELL TOP VOUT WELL} ws2
-        sg13_lv_nmos 20 0.13 4 {BOT RECH VSS VSS} sw2
+        sg13_lv_nmos 20 0.13 1 {BOT RECH VSS VSS} sw2
         sg13_lv_nmos 4 0.13 1 {CASCG XFER VCASC VSS} cgn
         inverter 0 0 0 {PREN PRE VDD VSS} pri
         sg13_lv_pmos 0.3 0.5 1 {CASCG XFER VDD VDD} cgp
@@ -317,9 +321,14 @@ proc section {s} {
             set bbox [inverter $x [expr {$yd - 1.89}] $nets]
             set center($name) [expr {$x + 0.72}]
         } else {
+            set w [expr {$total / double($nf)}]
             set x [expr {$cursor + 2.0 + [cell_half_width [mos_cell $type $total $l $nf]]}]
-            if {$total / double($nf) < 1.0} {set x [expr {$cursor + 2.0}]}
-            set bbox [mos $type $total $l $nf $x $yd $nets]
+            set y [expr {$foot + $w / 2.0}]
+            if {$w < 1.0} {
+                set x [expr {$cursor + 2.0}]
+                set y $yd
+            }
+            set bbox [mos $type $total $l $nf $x $y $nets]
             set center($name) $x
         }
         set cursor [expr {[lindex $bbox 2] + $gap}]

@@ -32,35 +32,43 @@ the load when the reference ramp begins.
 ## Results
 
 Only `SIGNOFF PASS` from `signoff run` signs the design off; the table shows where the design stands.
-"CI run" is `.ci/run` on a clean clone of commit 96f1910 (SIGNOFF PASS for the flying pair, SIGNOFF OPEN for the doubler and the skewed-process configuration, 73 minutes of wall time on 8 cores, 499 CPU-minutes of analysis); its table is
-`build/signoff/doubler/spec/table.md`. The whole-circuit rows simulate the schematic blocks with the
-extracted flying pair, with the gear method at reltol 3e-4. Many whole-circuit runs stop with "timestep
-too small" and give no figure (see below), so a range covers only the runs that finished.
+"CI run" is `.ci/run` on a clean clone of commit 675ae6b, whose table is
+`build/signoff/doubler/spec/table.md`. That run had not ended when this was written (see below the table). The
+whole-circuit rows simulate the schematic blocks with the extracted flying pair, with the gear method at
+reltol 3e-4 and a step ceiling of 0.5 ns. None of the whole-circuit runs that had ended stopped.
 
 | Figure | Limit | Result | Run |
 |---|---|---|---|
-| Output error, tt, 2 MHz, 1.8 V, 10 uA | within 3 % | -0.058 %, met | CI run, pump bench (row `function_typical`), extracted core |
-| Output error, finished runs | within 3 % | -0.16 to 0.27 % in the 14 of 32 pump runs that finished (all 8 at fast_hot, 2 at tt, 3 at slow_cold, 1 mismatch sample) | CI run, pump bench, extracted core |
-| Ripple, finished runs | at most 25 mV | 11.5 to 19.9 mV at tt and fast_hot, 26.2 mV at fast_hot, 4 MHz, 1.8 V, 10 uA; 33.4 and 37.7 mV at slow_cold, 2 MHz, 10 uA, and 88.4 mV in one mismatch sample; unmet | CI run, pump bench, extracted core |
-| Start-up with the held code, finished runs | at most 5 us | 1.46 to 4.49 us; unmet at slow_cold, 2 MHz, 10 uA (5.35 us at 1.8 V, not in the band at 1.5 V) | CI run, pump bench, extracted core |
-| Peak after the held-code enable, finished runs | at most 3 % above target | at most 2.36 %, except 3.67 % at fast_hot, 2 MHz, 1.8 V, 1 uA (unmet) | CI run, pump bench, extracted core |
-| Search time, finished runs | at most 40 periods | 37.9 to 38.9 periods at tt and fast_hot; 40.9 to 43.4 at slow_cold (unmet), where the preset runs long | CI run, pump bench, extracted core |
-| Lowest BOT, every run | own row, at least -300 mV | -24 to -325 mV; unmet at tt and slow_cold, 4 MHz | CI run, pump bench, extracted core |
-| Well forward bias of SW1 and SW4, every run | own row, at most 300 mV | 244 to 598 mV, unmet | CI run, pump bench, extracted core |
-| Supply current at 1.5 V, 10 uA, tt | at most 90 uA | both runs stopped; 60.1 uA at fast_hot, 2 MHz | CI run, pump bench, extracted core |
-| Ripple reduction against PCEN low, tt | at least 30 % | 86.7 % at 2 MHz, 1.8 V; the other three runs stopped | CI run, reduction bench, extracted core |
-| Thin-oxide stress at an EN toggle | own row, 100 % of VDD | 121 % (fast_hot) and 131 % (slow_cold) at the first CLK edge, unmet; the tt run stopped | CI run, enable-toggle bench, extracted core |
-| Loop phase margin, worst | at least 50 deg | 55.0 deg (fast_hot, 1.5 V, 1 uA); 12 runs, 55.0 to 101.5 deg | CI run, loop bench, schematic |
-| Bias start-up, worst | at most 1 us | 0.55 us (slow_cold) | CI run, bias_startup bench, schematic |
-| One-shot pulse at code 63 and code 0 | own rows, at most 35 ns and 2.5 ns | 23.0 to 31.8 ns and 1.33 to 1.65 ns, met | CI run, sequence bench, schematic |
-| A to B coupling of the drawn flying pair | at most 10 fF | 0 fF at every corner; BOT 390 fF and TOP 258 fF against 400 fF | CI run, flying pair configuration, extracted |
-| Ripple at sf and fs, 2 MHz, 1.8 V, 10 uA | own row, at most 25 mV | 20.8 mV at fs; the sf run stopped at 4.50 us | CI run, skewed-process configuration, extracted core |
+| Output error, tt, 2 MHz, 1.8 V, 10 uA | within 3 % | -0.057 %, met | CI run, pump bench (row `function_typical`), extracted core |
+| Output error, 24 runs of the grid | within 3 % | -0.33 to 0.16 %, met | CI run, pump bench, extracted core |
+| Output error, 8 mismatch samples at slow_cold | within 3 % | -1.40 to 0.75 % in seven samples, 3.96 % in sample 5 (unmet) | CI run, pump bench, extracted core |
+| Ripple, 24 runs of the grid | at most 25 mV | 5.5 to 24.5 mV, except 54.2 and 55.1 mV at slow_cold, 4 MHz, 10 uA (unmet) | CI run, pump bench, extracted core |
+| Ripple, 8 mismatch samples at slow_cold | at most 25 mV | 15.5 to 73.1 mV (unmet; nominal run 20.9 mV) | CI run, pump bench, extracted core |
+| Start-up with the held code | at most 5 us | 1.46 to 4.95 us, except 5.01 to 5.44 us at slow_cold and not in the band at slow_cold, 2 MHz, 1.5 V, 10 uA (unmet) | CI run, pump bench, extracted core |
+| Peak after the held-code enable | at most 3 % above target | at most 2.57 %, except 3.71 % at fast_hot, 2 MHz, 1.8 V, 1 uA (unmet) | CI run, pump bench, extracted core |
+| Search time | at most 40 periods | 37.9 to 39.0 periods at tt, 2 MHz and at fast_hot; 41.4 at tt, 4 MHz and 41.0 to 43.5 at slow_cold (unmet), where the preset runs long | CI run, pump bench, extracted core |
+| Lowest BOT | own row, at least -300 mV | -24 to -309 mV; unmet at tt and slow_cold, 4 MHz | CI run, pump bench, extracted core |
+| Mirror headroom in the window | own row, at least 200 mV | 246 mV at least, met | CI run, pump bench, extracted core |
+| Well forward bias of SW1 and SW4 | own row, at most 300 mV | 347 to 651 mV, unmet | CI run, pump bench, extracted core |
+| Supply current at 1.5 V, 10 uA, tt | at most 90 uA | 42.7 uA (2 MHz) and 51.5 uA (4 MHz), met | CI run, pump bench, extracted core |
+| Ripple reduction against PCEN low, tt | at least 30 % | 69.5 to 85.0 % over the four runs, met | CI run, reduction bench, extracted core |
+| Thin-oxide stress at an EN toggle | own row, 100 % of VDD | 121.2 % (fast_hot), 128.7 % (tt) and 131.4 % (slow_cold), from an and4 stack node coupled below VSS (unmet) | CI run, enable-toggle bench, extracted core |
+| Loop phase margin, worst | at least 50 deg | 55.0 deg (fast_hot, 1.5 V, 1 uA); 12 runs, 55.0 to 101.5 deg | CI run of commit 96f1910 (loop unchanged since), loop bench, schematic |
+| Bias start-up, worst | at most 1 us | 0.55 us (slow_cold) | CI run of commit 96f1910 (bias unchanged since), bias_startup bench, schematic |
+| One-shot pulse at code 63 and code 0 | own rows, at most 35 ns and 2.5 ns | 26.1 ns and 1.33 ns at tt, met | hand run by `signoff sim` after the clock generator change, sequence bench, schematic |
+| A to B coupling of the drawn flying pair | at most 10 fF | 0 fF at every corner; BOT 392 to 395 fF and TOP 261 to 265 fF against 400 fF | CI run, flying pair configuration, extracted |
+| Ripple at sf and fs, 2 MHz, 1.8 V, 10 uA | own row, at most 25 mV | 31.7 mV at sf (unmet) and 14.8 mV at fs; output error -0.067 and -0.052 % | CI run, skewed-process configuration, extracted core |
 | Calibration search, Icarus | within 1 LSB in 42 periods | 0 failures | CI run, `tests/cal_search_tb.sv`, RTL |
 
-A whole pump run costs 17 to 20 s of one thread per switching period against the budget of 3 s at tt
-and 4.5 s elsewhere. In the CI run 19 of the 33 pump runs stopped with "timestep too small", among them six of the eight typical runs, 7 of the 8 mismatch samples and the sf run, so their rows have no figure there. The design notes (simulation stops, third round) record the diagnosis so
-far, and `signoff/pending` lists every open row and every part not built yet, with its reason;
-`doc/design_review.rst` lists the review cases with the run that covers each.
+The CI run of commit 675ae6b gave SIGNOFF PASS for the flying pair and SIGNOFF OPEN for the
+skewed-process configuration. For the doubler it was still running after 113 minutes of wall time, and
+it cannot end better than SIGNOFF FAIL: its pending list had dropped `output_accuracy_mismatch`, and
+mismatch sample 5 reads 3.96 %. The row is back on the pending list, but no CI run has checked that
+list. A whole pump run cost 18.5 to 25.7 s of one thread per switching period in that CI run, against the budget of 3 s
+at tt and 4.5 s elsewhere, so `cpu_budget` stays open. The design notes (simulation stops, fourth round)
+explain the stops and the bench settings that remove them. `signoff/pending` lists every open row and
+every part not built yet, with its reason, and `doc/design_review.rst` lists the review cases with the
+run that covers each.
 
 ## Set-up and use
 
@@ -77,10 +85,12 @@ make sim      # build the search logic and the layout, run the pump bench at the
 make check    # what CI runs: the tests, the layout rules, then signoff run on every configuration
 ```
 
-`make sim` runs one condition of the pump bench to the end (about 22 minutes of one thread at the typical
+`make sim` runs one condition of the pump bench to the end (about 21 minutes of one thread at the typical
 corner); choose it with `CORNER`, `FCLK`, `TARGET` and `ILOAD`, for example
 `make sim CORNER=slow_cold FCLK=4e6`. `make check` runs about 40 whole-circuit runs of the main
-configuration and two of the skewed-process one; on 8 cores it took 73 minutes in the CI run of commit 96f1910.
+configuration and two of the skewed-process one; on 8 cores the CI run of commit 675ae6b
+ran past 120 minutes. `make crossings` runs the block benches at the crossings of the specification's ranges, and the
+pump at ff, 1.08 V, 85 C, outside CI (configuration `signoff/crossings.toml`).
 
 ## Layout of the repository
 

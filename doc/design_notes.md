@@ -202,6 +202,51 @@ With every whole-circuit run finishing, the CI runs would then need about 850 CP
 8 cores is past the 120 minutes of wall time after which CI is refused, so the benches keep 5 ns. The
 configuration keeps reltol 3e-4 and rshunt 1e12, and a stopped run gives no figure.
 
+## Simulation stops, fourth round
+
+The stops have one mechanism. ngspice evaluates the compiled models (PSP and r3_cmc through OSDI) at the
+solution vector of the last Newton iteration, and after a failed time step it retries a shorter step
+from that same vector. A failed step therefore hands its diverged iterate to every retry, and the
+retries fail down to the smallest step, which is why every rhigh and rppd warned of vmax at each stop.
+The first failure is a step that grew across a switching event. Every stop traced in this round came
+after a run of growing steps over a linear ramp just before a threshold: the one-shot's ramp at tt
+(steps of 0.8, 1.05 and 1.29 ns, then a failed step near 2.6 ns), the trigger RC of the clock generator
+at slow_cold (0.25 and 0.32 ns, then a failed step near 0.6 ns, 5.3 ns after a CLK edge), and the 2 ns
+CLK edge itself (0.13 and 0.26 ns, then a failed step, at tt, 4 MHz, 1.5 V, 10 uA). Each failed step also
+costs about 100 Newton iterations: ngspice 45 ignores `itl4`, and runs with `itl4=3`, `10` and `30` were
+identical to the last digit.
+
+Reruns of stopped signoff decks (the CI run of commit 96f1910 and later hand runs, schematic blocks
+with the extracted flying pair):
+
+| Deck | As run | Change | Result |
+|---|---|---|---|
+| tt, 2 MHz, 1.5 V, 1 uA | stop at 3.016 us | 1 ns step ceiling | passes 4 us |
+| slow_cold, 2 MHz, 1.8 V, 10 uA, sample 4 | stop at 6.755 us | 1 ns or 2 ns ceiling | passes 7.5 us |
+| same | stop at 6.755 us | reltol 1e-4 | passes 7.5 us, 35 % more time than the 2 ns ceiling |
+| same | stop at 6.755 us | `cshunt=1e-17` | stops at 6.755 us |
+| tt, 4 MHz, 1.8 V, 10 uA | stop at 2.265 us | `cshunt=1e-17` | stops at 2.765 us |
+| tt, 2 MHz, 1.5 V, 1 uA | stop at 3.016 us | `set xtrtol=7`, `3` or `2` with a 1 ns ceiling | stops at 0.36, 3.77 and 3.27 us |
+| tt, 4 MHz, 1.5 V, 10 uA, 1 ns ceiling | stop at 0.626 us, on the CLK edge | corners along the CLK edge | passes 3 us |
+| same | stop at 0.626 us | 0.5 ns ceiling | passes 3 us |
+| slow_cold, 2 MHz, 1.8 V, 10 uA, 1 ns ceiling and edge corners | stop at 14.255 us, trigger RC | 0.5 ns ceiling | passes 15 us |
+| same | stop at 14.255 us | 0.5 ns corners for 40 ns after each CLK edge | passes 15 us |
+| slow_cold, 2 MHz, 1.8 V, 10 uA, 0.5 ns ceiling and edge corners | stop at 19.005 us, trigger RC | corners every 0.2 ns from 2 to 8 ns after each CLK edge | passes 19.5 us, 342,707 iterations against 645,714 to the stop |
+| same | stop at 19.005 us | a second RC stage in the trigger path | stops at 9.009 us |
+
+The whole-circuit benches (pump, reduction, enable toggle) now cap the step at 0.5 ns, and the CLK and
+EN sources have a corner every 0.25 ns along their 2 ns edges, which restarts the step where the input
+buffers switch. The edge waveform is that of the former pulse source to 1e-13 V. Over the first 4 us at
+tt, 2 MHz, 1.5 V, 1 uA the 0.5 ns ceiling took 57,048 Newton iterations against 49,838 with 1 ns (14 %
+more), and corners every 0.5 ns for 40 ns after each CLK edge cost the same (57,021), so the plain
+ceiling was kept. At slow_cold the 0.5 ns ceiling cost about 4 % more than 1 ns, since it also removes
+failed steps.
+
+The 0.5 ns ceiling alone still stopped a slow_cold run at the trigger RC, where steps of 0.5 ns cross
+the inverter while the level shifter of SW1 is still rising. The benches therefore also carry a
+time-step guide, a source connected only to its load, with a corner every 0.2 ns from 2 to 8 ns after
+each CLK edge, the window in which the trigger RC crosses its inverter at every corner.
+
 ## Simulation time, third round
 
 The preset counter and both run flip-flops moved from the clock generator into the search logic, which
@@ -213,6 +258,39 @@ and ends 5.5 us after the held-code enable instead of 6 us. A whole run of the c
 15.4 s a period for the schematic core in the second round. A run at slow_cold, 4 MHz, 1.5 V, 1 uA took
 1,525 s (25.4 minutes) over 79 periods. The budget of 3 s a period at tt stays
 missed by more than six times, and `cpu_budget` stays on the pending list.
+
+## Simulation time, fourth round
+
+The flying pair is now drawn with few, wide fingers where the models allow it (see "Wide LV PMOS fingers
+lost current"), so a whole-circuit run evaluates 468 MOSFETs instead of 498 (the clock generator's new break
+stage replaces a buffer with two inverters, so its count is unchanged). The 0.5 ns step ceiling adds time points, but it also removes most failed steps,
+each of which cost about 100 Newton iterations. Whole pump runs of this landing by `signoff sim`, seven to
+nine runs sharing the 8 cores:
+
+| Run | Periods | Analysis | Per period | Time points per period | Iterations per point |
+|---|---|---|---|---|---|
+| tt, 2 MHz, 1.8 V, 10 uA | 61.6 | 1,248 s | 20.3 s | 2,695 | 3.0 |
+| tt, 4 MHz, 1.5 V, 10 uA | 79.2 | 1,335 s | 16.9 s | 2,134 | 3.2 |
+| fast_hot, 2 MHz, 1.8 V, 1 uA | 61.6 | 1,165 s | 18.9 s | 2,569 | 3.0 |
+| fast_hot, 4 MHz, 1.8 V, 10 uA | 79.2 | 1,240 s | 15.7 s | 2,019 | 3.2 |
+| slow_cold, 4 MHz, 1.5 V, 1 uA | 79.2 | 1,383 s | 17.5 s | 2,225 | 3.3 |
+
+The budget of 3 s a period at tt and 4.5 s elsewhere stays missed by four to seven times. In the CI run
+of commit 675ae6b, with every run finishing and nine runs sharing the 8 cores, the pump runs took 18.5 to
+25.7 s a period (1,238 to 1,639 s each) and the whole CI ran past 120 minutes of wall time, so
+`cpu_budget` stays on the pending list.
+
+## Wide LV PMOS fingers lost current
+
+A first cut of the few-finger flying pair drew the steering cascode in two fingers of 20 um and the
+precharge source in one finger of 30 um. Whole pump runs then searched up to code 63, and a held-code run
+at tt, 2 MHz, 1.8 V, 10 uA gave 106.5 mV of ripple at code 19 against 30.9 mV with the earlier extraction
+in the same deck. At code 32 the precharge lifted TOP only to 285 mV below VOUT. The kit's PSP model of
+sg13_lv_pmos stops scaling with the finger width above about 15 um: at L = 1 um, one finger of 30 um
+carries 68 uA where two of 15 um carry 142 uA (DC operating point, tt, VSG 0.7 V, VSD 0.5 V). The hv PMOS
+and the LV NMOS scale linearly up to at least 30 um. The LV PMOS devices of the layout keep fingers of at
+most 15 um (cascode in four, precharge source in two), while SW1 (hv, 25 um) and SW2 (LV NMOS, 20 um)
+keep their wide fingers. The block extracts as 46 MOSFETs instead of 76.
 
 ## Start-up from a closed loop
 
@@ -271,7 +349,31 @@ The CI run of commit 96f1910 gave the first whole pump runs at slow_cold that fi
 is over the limit: 33.4 mV (2 MHz, 1.8 V, 10 uA, code 31), 37.7 mV (2 MHz, 1.5 V, 10 uA, code 14) and
 88.4 mV in mismatch sample 6 of the first, against 12.0 to 19.2 mV at 1 uA. The least mirror headroom
 there was 232 mV, close to its 200 mV row, and the runs at 4 MHz and 10 uA showed about 74 mV in their
-window before they stopped. Which term of the ripple budget grows was not traced yet; the row stays open.
+window before they stopped.
+
+Held-code runs (HOLD and LOAD high with the code on CODE_IN, decks of that CI run, so with the earlier
+extraction of the flying pair) traced it. At each transfer the clock generator let the old section's
+XFER fall one buffer delay after the new section's XFER rose, before the new section's cascode and SW4
+carried Im. For 7 to 8 ns Im had no path to VOUT: MID rose by 90 mV and the load pulled VOUT down at its
+own rate, 3.4 mV/ns at 10 uA, which is why the ripple grows with the load. STATE_BREAK now follows
+STATE_XFER by a whole RC stage, so the delivering section keeps its cascode and SW4 for about 2 ns after
+the new one takes Im (the sequence bench at tt gives 2.85 ns of XFER overlap).
+
+| Held-code run | Code | Before | With the overlap |
+|---|---|---|---|
+| tt, 4 MHz, 1.8 V, 10 uA | 13 | 61.1 mV | 44.7 mV |
+| tt, 4 MHz, 1.8 V, 10 uA | 19 (the searched code) | 31.5 mV | 20.7 mV |
+| tt, 4 MHz, 1.8 V, 10 uA | 25 | 25.8 mV | 24.8 mV |
+| slow_cold, 2 MHz, 1.8 V, 10 uA | 31 (the searched code) | 45.6 mV | 31.1 mV |
+
+The rest of the ripple at tt, 4 MHz comes from three steps of similar size: VOUT rises by about 7 mV
+while the other section is precharged, through the junction of TOP to the shared well of SW1 and SW4 and
+the well switch to VOUT; SW4's gate feedthrough takes about 5 mV when the new section connects; and MID
+rises by 70 mV when the old cascode turns off, which costs about 12 mV. These are not mended yet. The
+held-code runs end 2.5 to 6 us after the enable, so their figures include some settling. In the CI run of commit 675ae6b the
+ripple was 5.5 to 24.5 mV in 22 of the 24 runs of the grid and 20.9 mV at slow_cold, 2 MHz, 1.8 V,
+10 uA, but 54.2 and 55.1 mV at slow_cold, 4 MHz, 10 uA, where the search takes 43.5 periods and the
+window opens 1.5 us after it, and 15.5 to 73.1 mV in the mismatch samples.
 
 ## One-shot width spreads with the corner
 
@@ -343,6 +445,15 @@ The run flip-flops have since moved into the search logic. The same bench at fas
 beside eleven other runs) now finds 121 % of VDD in device xn0 of the and4 that gates PRE_B, at
 0.251 us, the first CLK edge, while EN is still low; that stress was not traced further. The typical run stopped with "timestep too small" at 3.52 us and the slow_cold run
 was still going when its limit of 10.2 minutes stopped it. The row stays open.
+
+The and4 stress is an edge followed by a leakage-held level, not the held case of DR7. In the enable-toggle
+run at slow_cold of that CI run, READY is low at the bottom of the and4's NMOS stack and PULSE low at its
+top before the enable, so the stack nodes float between two off devices. Each falling CLK_N couples them
+down until their junctions clamp, at -0.34 V, and leakage keeps them between -0.05 and -0.34 V. The top
+NMOS then has VDD on its drain (the NAND output) and sees 1.42 V from drain to source, while no gate
+sees more than VDD against its channel. Any order of the four inputs leaves a floating stack node beside
+a toggling gate in one state (before the enable, or during A's pulse with CLK low), so the figure is
+recorded and the row stays open.
 
 ## Loop bench operating point
 

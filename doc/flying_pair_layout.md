@@ -43,6 +43,29 @@ substrate tie. The terminals come out on Metal3 and Metal2, drop on Metal4 to on
 below the row, and the shared nets reach the other section through Metal4 buses along both sides of the
 array. The ports are labelled on the tracks and spines of the top cell.
 
+Magic extracts every drawn gate finger as a device of its own, and the whole-circuit simulations spend most
+of their time in the MOSFET models. SW1 and SW2 are therefore drawn with few, wide fingers, with the
+total W and L of the schematic. The LV PMOS devices keep fingers of at most 15 um, because the kit's PSP
+model of sg13_lv_pmos stops scaling with the finger width above about 15 um: at L = 1 um, 30 um in one
+finger carries 68 uA where two fingers of 15 um carry 142 uA, and 25 um carries less than 20 um. The hv
+PMOS and LV NMOS scale linearly up to at least 30 um a finger. Each section extracts as 23 MOSFETs, the
+kit inverter's two included, so the block has 46.
+
+| Device | Type | W / L (um) | Fingers |
+|---|---|---|---|
+| SW1 | hv PMOS | 200 / 0.4 | 8 |
+| SW4 | hv PMOS | 8 / 0.4 | 1 |
+| Well switch, each of two | hv PMOS | 4 / 0.4 | 1 |
+| SW2 | LV NMOS | 20 / 0.13 | 1 |
+| Cascode gate pull-down | LV NMOS | 4 / 0.13 | 1 |
+| Cascode gate pull-up | LV PMOS | 0.3 / 0.5 | 1 |
+| Precharge source | LV PMOS | 30 / 1.0 | 2 |
+| Precharge switch | LV PMOS | 4 / 0.13 | 1 |
+| Steering cascode | LV PMOS | 40 / 0.5 | 4 |
+
+Every transistor stands on one foot line above the tracks and grows upward, so the 25 um fingers of SW1
+set the height of the row.
+
 ## Schematic
 
 The schematic keeps every device of the flying pair. Its estimated plate, wire and well capacitors are
@@ -54,16 +77,17 @@ the doubler's configuration.
 
 The coupling bench holds every switch open, drives both plates of one section with the same small signal,
 and holds the other section's plates and every port. The current into the held plates gives the coupling,
-and the current out of each driven plate gives its load, without the flying capacitor itself.
+and the current out of each driven plate gives its load, without the flying capacitor itself. The figures
+below come from `signoff run signoff/flying_pair.toml` on the extracted layout with the finger counts above.
 
 | Figure | Limit | tt | slow_cold | fast_hot |
 |---|---|---|---|---|
 | A to B coupling | at most 10 fF | 0 fF | 0 fF | 0 fF |
-| TOP plate load, worse section | at most 400 fF | 257.8 fF | 257.1 fF | 254.0 fF |
-| BOT plate load, worse section | at most 400 fF | 388.8 fF | 390.1 fF | 387.6 fF |
+| TOP plate load, worse section | at most 400 fF | 264.9 fF | 264.6 fF | 261.3 fF |
+| BOT plate load, worse section | at most 400 fF | 393.3 fF | 394.7 fF | 392.0 fF |
 
 Magic finds no capacitance between an A net and a B net, so the coupling reads zero. With the TopMetal1
-layer of the shields left out (the planted fault), it reads 22.7 fF. The BOT load is within 3 % of its
+layer of the shields left out (the planted fault), it reads 22.7 fF. The BOT load is within 1.5 % of its
 limit. Most of it is the Metal5 bottom plates over the substrate, about 330 fF to VSS.
 
 ## Layout rule script
