@@ -56,14 +56,16 @@ test: all
 	$(PYTHON) -m pytest -q tests
 
 # Run what CI runs
-# The skewed-process configuration runs its two runs one after the other on one more core, beside the
-# main configuration. Every configuration runs even when another fails, and any failure sets the exit
-# status.
+# The flying pair's configuration and the skewed-process one (its two runs one after the other on one
+# core) run beside the main configuration, each printing its log when it ends. Every configuration runs
+# even when another fails, and any failure sets the exit status.
 check: test
 	$(PYTHON) scripts/layout_rules.py build/layout/flying_pair.gds
-	status=0; signoff run signoff/flying_pair.toml || status=$$?; \
+	status=0; \
+	signoff run signoff/flying_pair.toml > build/flying_pair.log 2>&1 & pair=$$!; \
 	signoff run -j 1 signoff/skew.toml > build/skew.log 2>&1 & skew=$$!; \
 	signoff run $(CONFIG) || status=$$?; \
+	wait $$pair || status=$$?; cat build/flying_pair.log; \
 	wait $$skew || status=$$?; cat build/skew.log; exit $$status
 
 clean:

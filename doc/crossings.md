@@ -1,0 +1,58 @@
+# Crossings of the operating ranges
+
+The locked corners of the specification pair slow devices with low supply and cold, and fast devices with
+high supply and hot. This page records the runs at the other crossings that the ranges allow (supply 1.08
+to 1.32 V, 0 to 85 C, every process and passive corner of the kit), so that a block that works only at
+the locked corners shows up. `make crossings` makes every run below from `signoff/crossings.toml`; it runs
+outside CI, and each figure here is from the schematic blocks (the flying pair extracted in the pump run).
+
+| Corner | Transistors | Passives | Supply | Temperature |
+|---|---|---|---|---|
+| ss_cold | ss | wcs | 1.08 V | 0 C |
+| ff_low_hot | ff | bcs | 1.08 V | 85 C |
+| ss_bcs | ss | bcs | 1.2 V | 27 C |
+| ff_wcs | ff | wcs | 1.2 V | 27 C |
+| sf | slow NMOS, fast PMOS | typical | 1.2 V | 27 C |
+| fs | fast NMOS, slow PMOS | typical | 1.2 V | 27 C |
+
+## Block benches
+
+Command: `signoff sim -j 2 signoff/crossings.toml loop bias_startup sequence`, run on the working tree of
+the landing whose benches cap the whole-circuit step at 0.5 ns (the block benches are the same as in CI).
+Every row was met at every crossing.
+
+| Corner | Loop phase margin, worst of 4 loads and targets | Gain margin, least | Bias start | Pulse at code 0 | Pulse at code 63 | Trigger delay | Transfer overlap | Recharge gap |
+|---|---|---|---|---|---|---|---|---|
+| limit | at least 50 deg | | at most 1 us | at most 2.5 ns | at most 35 ns | | | |
+| ss_cold | 76.6 deg (1 uA, 1.5 V) | 22.0 dB | 0.547 us | 1.65 ns | 31.8 ns | 4.79 ns | 4.61 ns | 4.48 ns |
+| ff_low_hot | 54.2 deg (1 uA, 1.8 V) | 24.5 dB | 0.310 us | 1.49 ns | 23.4 ns | 1.99 ns | 1.83 ns | 1.70 ns |
+| ss_bcs | 60.5 deg (1 uA, 1.5 V) | 23.0 dB | 0.462 us | 1.44 ns | 22.0 ns | 2.48 ns | 2.16 ns | 2.14 ns |
+| ff_wcs | 75.4 deg (1 uA, 1.5 V) | 21.2 dB | 0.468 us | 1.33 ns | 31.8 ns | 3.54 ns | 3.65 ns | 3.49 ns |
+| sf | 69.3 deg (1 uA, 1.5 V) | 21.4 dB | 0.470 us | 1.44 ns | 27.2 ns | 3.03 ns | 2.81 ns | 2.53 ns |
+| fs | 68.7 deg (1 uA, 1.5 V) | 22.0 dB | 0.460 us | 1.26 ns | 25.4 ns | 2.98 ns | 2.63 ns | 2.97 ns |
+
+The tightest figure is the loop's phase margin at ff, 1.08 V, 85 C with 1 uA of load, 54.2 deg against
+the 50 deg limit: fast devices at low supply give the error amplifier's output stage its highest gain
+with the least headroom, and the light load puts the output pole lowest. At every crossing the sequence bench
+integrated no time in which a section recharges while it delivers and no time after the preset in which
+neither section delivers, and the transfers of the two sections overlap by 1.8 ns or more.
+
+## Whole circuit where headroom is tightest
+
+Command: `signoff sim signoff/crossings.toml pump --corner ff_low_hot --samples 0 --at fclk=2e6 --at
+target=1.8 --at iload=1e-5`, on the circuit and benches of the same landing (0.5 ns step ceiling, trtol 3).
+The run finished in 1,189 s of analysis.
+
+| Figure | ff, 1.08 V, 85 C, 2 MHz, 1.8 V, 10 uA | Limit |
+|---|---|---|
+| Output error in the window | -0.057 % | within 3 % (met) |
+| Ripple in the window | 36.9 mV | at most 25 mV (missed) |
+| Least VDD minus BOT of the delivering section | 226.7 mV | at least 200 mV (met) |
+| Searched code, search time | 23, 37.9 periods | |
+| Held-code start-up to 2 %, peak | 2.72 us, 2.03 % | 5 us, 3 % |
+| Lowest BOT, well forward bias | -127 mV, 444 mV | |
+| Supply current | 49.7 uA | |
+
+The ripple misses its limit at this crossing, where the supply is lowest with fast, hot devices; the
+design review's run of the earlier circuit gave 21.4 mV at the same point. The term that grew is not
+traced yet, so the row `crossings:spec:ripple_low_hot` stands in `signoff/pending` with this figure.
