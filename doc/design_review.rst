@@ -142,9 +142,10 @@ of the work that will cover it and stands on the pending list until then.
        gates, inverters at the co-simulation boundary), a damped supply decoupling, reltol 3e-4, and a
        flying pair extracted as 46 MOSFETs instead of 76. The stops came from a failed step over a
        self-timed edge, whose diverged iterate ngspice hands to every retry; the benches cap the step
-       at 0.5 ns and restart it along the pin edges and across the trigger RC. Still 16 to 20 s a
-       period; the budget is open.
-     - Design notes, "Simulation stops, fourth round" and "Simulation time, fourth round"; ``.ci/run`` prints the
+       at 0.5 ns, restart it along the pin edges and across the trigger RC, and set trtol 3, which took
+       a fifth fewer Newton iterations. Still 14 to 21 s a period in CI, where one mismatch sample
+       stopped at the comparators' strobe with trtol 3; the budget is open.
+     - Design notes, "Simulation stops, fourth round" and "Simulation time, fifth round"; ``.ci/run`` prints the
        analysis time of every run; ``cpu_budget`` on the pending list.
    * - DR18
      - When PRESET ended, CTRL was still near 0 V, and the 10 uA load pulled VOUT from 1.18 V to 0.80 V
@@ -206,13 +207,13 @@ of the work that will cover it and stands on the pending list until then.
        ripple, where the precharge need is least.
      - blocker
      - The one-shot's width follows one rppd (code 0 at 1.3 to 1.6 ns at every corner). The search still
-       ends at code 0 at fast_hot, 1.5 V in CI, so the range does not yet reach below the least need;
-       open.
+       ends at code 0 at fast_hot, 1.5 V in CI (ripple 16.6 to 19.0 mV there), so the range does not
+       yet reach below the least need; open.
      - Own rows ``precharge_floor_ripple`` and ``precharge_floor_code`` (slow_cold corner at 1.32 V and
        85 C) and ``one_shot_floor`` on the sequence bench.
    * - DR27
      - At sf, 1.2 V, 27 C (2 MHz, 1.8 V, 10 uA) the search ended at code 7 with 30.7 mV of ripple.
      - blocker
-     - Run at sf and fs in a configuration of their own. The sf run stops early in CI, so the term that
-       grows is not found yet; open.
+     - Run at sf and fs in a configuration of their own. In CI the sf run gives 31.8 mV at code 17 and
+       the fs run 14.8 mV at code 19; the term that grows is not traced yet; open.
      - Rows ``ripple_skew`` and ``accuracy_skew`` of the skewed-process configuration.

@@ -275,10 +275,70 @@ nine runs sharing the 8 cores:
 | fast_hot, 4 MHz, 1.8 V, 10 uA | 79.2 | 1,240 s | 15.7 s | 2,019 | 3.2 |
 | slow_cold, 4 MHz, 1.5 V, 1 uA | 79.2 | 1,383 s | 17.5 s | 2,225 | 3.3 |
 
-The budget of 3 s a period at tt and 4.5 s elsewhere stays missed by four to seven times. In the CI run
-of commit 675ae6b, with every run finishing and nine runs sharing the 8 cores, the pump runs took 18.5 to
+The budget of 3 s a period at tt and 4.5 s elsewhere stays missed by four to seven times. In a CI run
+of this circuit with trtol 1 (an earlier attempt at this landing, whose commits did not land), with every run finishing and nine runs sharing the 8 cores, the pump runs took 18.5 to
 25.7 s a period (1,238 to 1,639 s each) and the whole CI ran past 120 minutes of wall time, so
 `cpu_budget` stays on the pending list.
+
+## Simulation time, fifth round
+
+The time points of a pump run were counted by folding the time vector of the first 10 periods after EN
+(tt, 2 MHz, 1.8 V, 10 uA, schematic blocks with the extracted flying pair, a `signoff sim` deck cut to
+10 periods with `rusage all`) over the half period. Of 2,408 accepted points a period, about 1,530 sit in
+the 30 ns after the two CLK edges (the edge, the trigger, the pulse's end, the transfer and the recharge),
+about 750 in the quiet rest of the half periods, where the 0.5 ns step ceiling alone sets the step, and
+about 240 are the corners of the time-step guide. Reruns of that deck with one change each, three to
+ten runs sharing the 8 cores (so the Newton iterations, not the seconds, compare the changes):
+
+| Change | Accepted points | Rejected | Newton iterations | Analysis time | Result |
+|---|---|---|---|---|---|
+| none (0.5 ns ceiling, trtol 1 as the co-simulation devices set it) | 29,481 | 5,151 | 88,079 | 232 s | finished |
+| 1 ns ceiling | 24,790 | 5,183 | 78,770 | 187 s | finished |
+| 5 ns ceiling | 21,444 | 5,240 | 72,141 | 177 s | finished |
+| 5 ns ceiling, and a smooth source whose truncation error holds the step near 0.3 ns for 60 ns after each CLK edge and 300 ns after each EN edge | 33,100 | 8,840 | 96,610 | 232 s | finished |
+| trtol 2 (`set xtrtol=2`) | 25,561 | 3,933 | 76,235 | 211 s | finished |
+| trtol 3 | 23,451 | 3,223 | 69,887 | 191 s | finished |
+| trtol 7 | 12,031 | 1,168 | 73,464 | 100 s | stopped at 3.268 us |
+| trtol 3 and 1 ns ceiling | 10,889 | 1,765 | 72,708 | 93 s | stopped at 3.267 us |
+| trtol 3, guide corners every 0.5 ns instead of 0.2 ns | 22,431 | 3,428 | 67,286 | 239 s | finished |
+| trtol 3, guide corners every 1 ns | 22,288 | 3,610 | 67,232 | 232 s | finished |
+
+Both stops sit 17 ns after a CLK edge, where the one-shot's ramp trips its threshold stage, the stop
+site of the earlier rounds. The quiet part of the half period is cheap: removing nearly all its points
+(5 ns ceiling) saved 18 % of the iterations, but the one-shot's ramp needs the short steps, and ngspice
+has no step ceiling that holds only for part of the period; a breakpoint resets the step to a tenth of the
+gap to the next one, so corners cost about four points each, and the smooth source raised the rejected
+steps. The sparser guide corners saved only 4 %. The benches therefore keep the 0.5 ns ceiling and the
+0.2 ns guide, and set trtol 3 (`set xtrtol=3` before `tran`), which took 21 % fewer iterations.
+
+Trtol 3 was then run whole at slow_cold, where the runs had stopped most often (`signoff sim
+signoff/doubler.toml pump --corner slow_cold --samples 0 -j 7`, seven to ten runs sharing the 8 cores).
+The seven runs of the grid that ended all finished, with figures close to those of the CI run before
+of the fourth round (ripple 20.9 mV at 2 MHz, 1.8 V, 10 uA, as there; 51.8 mV at 4 MHz, 1.5 V, 10 uA against 54.2 and
+55.1 mV at 4 MHz and 10 uA there; lowest BOT -303 to -308 mV at 4 MHz against -309 mV there), in
+1,268 to 1,300 s at 2 MHz (20.6 to 21.1 s a period) and 1,331 to 1,356 s at 4 MHz (16.8 to 17.1 s a
+period), against up to 1,638 s for the slowest run at 4 MHz in that CI run. The eighth (4 MHz, 1.8 V,
+10 uA) and the DR26 run were stopped by hand to free the cores for CI. The crossing run at ff, 1.08 V,
+85 C also finished (1,189 s). The typical and fast corners ran whole with trtol 3 only in CI.
+
+In the CI run of this landing (`.ci/run` on a clean clone, eight runs of the main configuration and one
+of the skewed-process one sharing the 8 cores) 41 of the 42 whole-circuit runs finished. The pump runs
+took 13.9 to 20.6 s of one thread a period (1,055 to 1,336 s a run; at tt, 2 MHz, 1.8 V, 10 uA 415,147
+Newton iterations and 139,410 points against about 498,000 and 166,000 in the fourth round), the
+reduction runs 880 to 950 s and the enable-toggle runs 417 to 452 s. The analysis of every run came to
+761 CPU-minutes and the whole CI to 104 minutes of wall time: under the 120 minutes after which CI is
+refused, but over the 90 minutes aimed at and three times the 240 CPU-minutes of the budget, so
+`cpu_budget` stays open. Under full load an iteration cost about 3.0 ms against 2.5 ms with fewer runs
+sharing the cores, which is why the wall time fell less than the iterations.
+
+The run that did not finish is mismatch sample 6 at slow_cold (2 MHz, 1.8 V, 10 uA): it stopped with
+"timestep too small" at 8.526 us, 25.6 ns after a CLK edge, after steps that had grown from 0.05 to
+0.18 ns. In a rerun of its deck with every node saved, the end of the pulse had just clocked the STATE
+flip-flop, STRB had risen and comparator B's tail and comparator A's latch were switching: the stop
+sits on the comparators' regenerative decision at the strobe; with trtol 1 the same sample had finished
+in the CI run of the fourth round. So trtol 3 does not yet hold over every whole run, and the stop is a site for the next
+round (a step restart at the strobe, or a decision that the step control can see coming). The rerun of
+the same deck with trtol 1 is recorded below the table of open rows.
 
 ## Wide LV PMOS fingers lost current
 
@@ -370,8 +430,8 @@ The rest of the ripple at tt, 4 MHz comes from three steps of similar size: VOUT
 while the other section is precharged, through the junction of TOP to the shared well of SW1 and SW4 and
 the well switch to VOUT; SW4's gate feedthrough takes about 5 mV when the new section connects; and MID
 rises by 70 mV when the old cascode turns off, which costs about 12 mV. These are not mended yet. The
-held-code runs end 2.5 to 6 us after the enable, so their figures include some settling. In the CI run of commit 675ae6b the
-ripple was 5.5 to 24.5 mV in 22 of the 24 runs of the grid and 20.9 mV at slow_cold, 2 MHz, 1.8 V,
+held-code runs end 2.5 to 6 us after the enable, so their figures include some settling. In the CI run with trtol 1 of the
+fourth round (simulation time) the ripple was 5.5 to 24.5 mV in 22 of the 24 runs of the grid and 20.9 mV at slow_cold, 2 MHz, 1.8 V,
 10 uA, but 54.2 and 55.1 mV at slow_cold, 4 MHz, 10 uA, where the search takes 43.5 periods and the
 window opens 1.5 us after it, and 15.5 to 73.1 mV in the mismatch samples.
 
@@ -478,3 +538,30 @@ point (1.5 V, 10 uA) did not finish within 5 minutes in CI. The configuration th
 the gear method, which the slow-corner pump run passed beyond that point. The hand runs at the typical
 corner in the README used the trapezoidal method.
 
+
+## Rows still open
+
+Each row below misses its limit in the CI run of the landing that set trtol 3 (schematic blocks with the
+extracted flying pair), or in the run named beside it; `signoff/pending` holds the same rows. The
+attempts are those recorded in the sections above; a row with fewer than three attempts is open work, not
+a row shown to be out of reach.
+
+| Row | Best figure against the limit | Attempts recorded | Cause as far as traced |
+|---|---|---|---|
+| `cpu_budget` | 13.9 to 20.6 s a period against 3 and 4.5 s; 761 CPU-minutes of analysis and 104 minutes of wall time for the whole CI | five rounds (simulation time, rounds one to five) | event bursts after each CLK edge in a circuit of 468 MOSFETs, each evaluated at every Newton iteration |
+| `ripple` | 54.2 and 51.8 mV at slow_cold, 4 MHz, 10 uA against 25 mV; 5.5 to 24.6 mV in the other 22 runs | one: the make-before-break hand-over (ripple at the slow corner) | the window opens 40 periods plus 2 us after EN, which at slow_cold and 4 MHz is only about 1.5 us after the search ends; the architecture counts the 2 us from done |
+| `ripple_mismatch` | 15.6 to 39.1 mV in six samples; sample 6 stopped, sample 8 gave no value (71.3 mV in its window) | none beyond the hand-over | not traced |
+| `output_accuracy_mismatch` | 3.96 % in sample 5 against 3 %; -1.39 to 0.75 % in five more | none | not traced |
+| `startup_time` | 5.01 to 5.45 us at slow_cold against 5 us, and not in the band at 2 MHz, 1.5 V, 10 uA | five versions of the hand-over (start-up from a closed loop) | at slow_cold, 4 MHz, 1 uA the preset ran to its eight-period limit (start-up from a closed loop); the rest is not traced |
+| `startup_peak` | 3.71 % at fast_hot, 2 MHz, 1.8 V, 1 uA against 3 % | the same five versions | not traced; at 1 uA the pump cannot sink an overshoot (design review, DR22) |
+| `search_time` | 41.0 to 43.5 periods at slow_cold and 41.4 at tt, 4 MHz, against 40 | one: the preset ends on readiness | at slow_cold and at tt, 4 MHz the comparators see VOUT above VDD late, so the preset runs up to eight periods |
+| `bot_min` | -303 to -309 mV at 4 MHz at tt and slow_cold against -300 mV | the same five versions of the hand-over | not traced since the closed-loop start-up |
+| `well_forward` | 346 to 651 mV against 300 mV | none | the well switch follows TOP only a PMOS threshold above VOUT |
+| `lv_stress` | 121.2 to 131.4 % of VDD against 100 % | two: the one-shot without a flip-flop, and the run flip-flops moved into the search logic | a floating stack node of the and4 for PRE_B coupled below VSS by CLK_N before the enable |
+| `precharge_floor_*` | code 0 at the DR26 point (ripple 9.4 mV, met) and at fast_hot, 1.5 V | one: the one-shot rebuilt on one rppd, with a MIM precharged to VDD that keeps the code-0 pulse short (one-shot width follows one resistor) | the code-0 pulse still delivers more than the least need |
+| `ripple_skew` (skewed-process configuration) | 31.8 mV at sf against 25 mV (14.8 mV at fs) | none | not traced (design review, DR27) |
+| `ripple_low_hot` (crossings) | 36.9 mV at ff, 1.08 V, 85 C (crossings of the operating ranges) | none | not traced |
+
+The CI deck of mismatch sample 6, rerun by hand with trtol 1 (`set xtrtol=1` in place of 3, one thread,
+1,185 s), finished: code 20 in 42.0 periods, ripple 73.1 mV, output error 0.26 %, and VOUT not in the
+2 % band by the end of the held-code enable.
