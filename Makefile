@@ -43,7 +43,7 @@ sim: all
 	signoff sim $(CONFIG) pump --corner $(CORNER) --samples 0 --at fclk=$(FCLK) --at target=$(TARGET) --at iload=$(ILOAD) --out build/sim
 
 # Run the block benches at the crossings of the ranges, and the pump where headroom is tightest
-# It runs outside CI, and doc/crossings.md records its results.
+# It runs outside CI; "Crossings of the operating ranges" under doc/ records its results.
 crossings: all
 	status=0; \
 	signoff sim signoff/crossings.toml loop bias_startup sequence --out build/crossings/blocks || status=$$?; \
