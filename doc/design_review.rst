@@ -215,5 +215,7 @@ of the work that will cover it and stands on the pending list until then.
      - At sf, 1.2 V, 27 C (2 MHz, 1.8 V, 10 uA) the search ended at code 7 with 30.7 mV of ripple.
      - blocker
      - Run at sf and fs in a configuration of their own. In CI the sf run gives 31.8 mV at code 17 and
-       the fs run 14.8 mV at code 19; the term that grows is not traced yet; open.
+       the fs run 14.8 mV at code 19. Traced by hand, not mended: with slow NMOS the new section's
+       cascode gate takes about 18 ns to reach VCASC, so at the hand-over neither cascode carries Im
+       for several ns and MID rises by 110 mV (design notes, ripple at sf and at ff, 1.08 V, 85 C); open.
      - Rows ``ripple_skew`` and ``accuracy_skew`` of the skewed-process configuration.

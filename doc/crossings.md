@@ -54,5 +54,8 @@ The run finished in 1,189 s of analysis.
 | Supply current | 49.7 uA | |
 
 The ripple misses its limit at this crossing, where the supply is lowest with fast, hot devices; the
-design review's run of the earlier circuit gave 21.4 mV at the same point. The term that grew is not
-traced yet, so the row `crossings:spec:ripple_low_hot` stands in `signoff/pending` with this figure.
+design review's run of the earlier circuit gave 21.4 mV at the same point. A hand rerun of this deck
+with every node saved traced the larger part: VOUT rises by 19.7 mV while the idle section is
+precharged, against 7.5 mV at tt, as that section's well is dragged above VOUT (design notes, ripple at
+sf and at ff, 1.08 V, 85 C). It is not mended, so the row `crossings:spec:ripple_low_hot` stands in
+`signoff/pending` with this figure.

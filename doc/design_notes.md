@@ -435,6 +435,33 @@ fourth round (simulation time) the ripple was 5.5 to 24.5 mV in 22 of the 24 run
 10 uA, but 54.2 and 55.1 mV at slow_cold, 4 MHz, 10 uA, where the search takes 43.5 periods and the
 window opens 1.5 us after it, and 15.5 to 73.1 mV in the mismatch samples.
 
+## Ripple at sf and at ff, 1.08 V, 85 C (traced, not mended)
+
+The CI decks of the sf and fs runs (2 MHz, 1.8 V, 10 uA), the CI deck at tt at the same point and the
+crossing deck at ff, 1.08 V, 85 C were rerun by hand up to the end of the window with every node saved
+from 22.2 us, and VOUT was averaged over three half periods of the window from each CLK edge:
+
+| Run | Ripple | VOUT rise during the other section's precharge (4 to 15 ns) | VOUT fall at the hand-over (15 to 30 ns) | MID rise at the hand-over | CASCG of the new section within 30 mV of VCASC |
+|---|---|---|---|---|---|
+| fs | 14.8 mV | 5.7 to 6.0 mV | 11 to 13 mV | 6 mV | about 20 ns after the edge |
+| tt | 17.5 mV | 7.4 to 7.5 mV | about 14 mV | 12 mV | about 23 ns |
+| sf | 31.8 mV | 9.6 to 10.6 mV | 29 to 31 mV | 110 mV | about 35 ns |
+| ff, 1.08 V, 85 C | 36.9 mV | 19.7 mV | 36 to 37 mV | 1 to 4 mV | not read |
+
+Two terms grow. At sf the new section's steering cascode turns on late: its gate CASCG is pulled from VDD
+down to VCASC by the 4 um NMOS of the cascode driver, whose source sits at VCASC, so it has only VDD less
+VCASC (about 0.51 V) of gate drive, near the slow NMOS threshold. CASCG_B took about 18 ns to settle at
+sf against about 4 ns at fs, while the old section's cascode turned off 3 ns after the new one was told
+to take over; for several ns neither carried Im, MID rose by 110 mV and the load pulled VOUT down. At
+ff, 1.08 V, 85 C the larger term is the rise of VOUT while the idle section is precharged, where TOP
+rises by VOUT less VDD (0.72 V there). In all four runs the shared well of that section's SW1 and SW4
+stood 0.31 to 0.40 V above VOUT 12 ns after the edge, pushed up with TOP through SW1's large junction,
+and VOUT rose with it; whether the charge reaches VOUT through the well switch or through the junctions
+was not separated.
+The precharge itself lands TOP within 15 mV of VOUT in all four runs, so the searched code is not the
+cause. Neither term is mended yet; the likely mends are a cascode driver with more gate drive (or a
+longer overlap that waits for the new cascode), and a well that the precharge does not drag or that cannot hand its charge to VOUT.
+
 ## One-shot width spreads with the corner
 
 The sequence bench (clock generator and one-shot, hand runs by `signoff sim` in a scratch copy) gave
@@ -559,8 +586,8 @@ a row shown to be out of reach.
 | `well_forward` | 346 to 651 mV against 300 mV | none | the well switch follows TOP only a PMOS threshold above VOUT |
 | `lv_stress` | 121.2 to 131.4 % of VDD against 100 % | two: the one-shot without a flip-flop, and the run flip-flops moved into the search logic | a floating stack node of the and4 for PRE_B coupled below VSS by CLK_N before the enable |
 | `precharge_floor_*` | code 0 at the DR26 point (ripple 9.4 mV, met) and at fast_hot, 1.5 V | one: the one-shot rebuilt on one rppd, with a MIM precharged to VDD that keeps the code-0 pulse short (one-shot width follows one resistor) | the code-0 pulse still delivers more than the least need |
-| `ripple_skew` (skewed-process configuration) | 31.8 mV at sf against 25 mV (14.8 mV at fs) | none | not traced (design review, DR27) |
-| `ripple_low_hot` (crossings) | 36.9 mV at ff, 1.08 V, 85 C (crossings of the operating ranges) | none | not traced |
+| `ripple_skew` (skewed-process configuration) | 31.8 mV at sf against 25 mV (14.8 mV at fs) | none | traced, not mended: the new section's cascode turns on late with slow NMOS (ripple at sf and at ff, 1.08 V, 85 C) |
+| `ripple_low_hot` (crossings) | 36.9 mV at ff, 1.08 V, 85 C (crossings of the operating ranges) | none | traced in part, not mended: VOUT rises by 19.7 mV while the idle section's precharge drags its well above VOUT (same section) |
 
 The CI deck of mismatch sample 6, rerun by hand with trtol 1 (`set xtrtol=1` in place of 3, one thread,
 1,185 s), finished: code 20 in 42.0 periods, ripple 73.1 mV, output error 0.26 %, and VOUT not in the
