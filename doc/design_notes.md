@@ -460,7 +460,15 @@ and VOUT rose with it; whether the charge reaches VOUT through the well switch o
 was not separated.
 The precharge itself lands TOP within 15 mV of VOUT in all four runs, so the searched code is not the
 cause. Neither term is mended yet; the likely mends are a cascode driver with more gate drive (or a
-longer overlap that waits for the new cascode), and a well that the precharge does not drag or that cannot hand its charge to VOUT.
+longer overlap that waits for the new cascode), and a well that the precharge does not drag or that
+cannot hand its charge to VOUT.
+
+A first try of the cascode mend ran in scratch copies only: the same sf and tt decks with the two
+cascode-driver NMOS of the extracted netlist widened from 4 um to 12 um (edited in the run's netlist; the
+layout was not redrawn). The ripple in the window fell from 31.8 to 18.5 mV at sf and from 17.5 to
+14.9 mV at tt, with the same searched codes (17 and 18), the mean output unchanged within 1.5 mV, and
+VCASC moving 10.0 and 11.5 mV peak to peak in the window against the 30 mV of its row. It has not landed:
+the layout, its checks and a CI run over every corner are still to come.
 
 ## One-shot width spreads with the corner
 
