@@ -32,8 +32,9 @@ the load when the reference ramp begins.
 ## Results
 
 Only `SIGNOFF PASS` from `signoff run` signs the design off; the table shows where the design stands.
-"CI run" is `.ci/run` on a clean clone of the landing that set trtol 3 in the whole-circuit benches,
-whose table is `build/signoff/doubler/spec/table.md`. The whole-circuit rows simulate the schematic
+"CI run" is `.ci/run` on a clean clone of commit ddfdbda (the landing that set trtol 3 in the
+whole-circuit benches), whose table is `build/signoff/doubler/spec/table.md`; the later commits of that
+landing changed only documents, comments, the reasons of the pending list and the run limits. The whole-circuit rows simulate the schematic
 blocks with the extracted flying pair, with the gear method at reltol 3e-4, trtol 3 and a step ceiling
 of 0.5 ns. One of the 42 whole-circuit runs stopped (mismatch sample 6); the design notes say where.
 
@@ -54,13 +55,13 @@ of 0.5 ns. One of the 42 whole-circuit runs stopped (mismatch sample 6); the des
 | Supply current at 1.5 V, 10 uA, tt | at most 90 uA | 42.7 uA (2 MHz) and 51.5 uA (4 MHz), met | CI run, pump bench, extracted core |
 | Ripple reduction against PCEN low, tt | at least 30 % | 69.5 to 84.9 % over the four runs, met | CI run, reduction bench, extracted core |
 | Least precharge need (slow devices, 1.32 V, 85 C, 2 MHz, 1.5 V, 10 uA) | own rows, ripple at most 25 mV, code 1 to 62 | 9.4 mV, met; code 0, unmet | CI run, pump bench, extracted core |
-| Thin-oxide stress at an EN toggle | own row, 100 % of VDD | 121.2 % (fast_hot), 128.7 % (tt) and 131.4 % (slow_cold), from an and4 stack node coupled below VSS (unmet) | CI run, enable-toggle bench, extracted core |
+| Thin-oxide stress at an EN toggle | own row, 100 % of VDD | 121.2 % (fast_hot), 128.6 % (tt) and 131.4 % (slow_cold), from an and4 stack node coupled below VSS (unmet) | CI run, enable-toggle bench, extracted core |
 | Loop phase margin, worst | at least 50 deg | 55.2 deg (fast_hot, 1.5 V, 1 uA); 12 runs, 55.2 to 101.4 deg | CI run, loop bench, schematic |
 | Bias start-up, worst | at most 1 us | 0.55 us (slow_cold) | CI run, bias_startup bench, schematic |
 | One-shot pulse at code 63 and code 0 | own rows, at most 35 ns and 2.5 ns | 23.0 to 31.8 ns and 1.33 to 1.65 ns, met | CI run, sequence bench, schematic |
 | A to B coupling of the drawn flying pair | at most 10 fF | 0 fF at every corner; BOT 392 to 395 fF and TOP 261 to 265 fF against 400 fF | CI run, flying pair configuration, extracted |
 | Ripple at sf and fs, 2 MHz, 1.8 V, 10 uA | own row, at most 25 mV | 31.8 mV at sf (unmet) and 14.8 mV at fs; output error -0.067 and -0.052 % | CI run, skewed-process configuration, extracted core |
-| Crossings of the ranges (blocks, and the pump at ff, 1.08 V, 85 C) | as the rows | every block row met; pump ripple 36.9 mV at ff, 1.08 V, 85 C (unmet) | `make crossings`, outside CI, extracted core in the pump run (see "Crossings of the operating ranges") |
+| Crossings of the ranges (blocks, and the pump at ff, 1.08 V, 85 C) | as the rows | every block row met; pump ripple 36.9 mV at ff, 1.08 V, 85 C (unmet) | `make crossings`, outside CI: schematic blocks, and in the pump run schematic blocks with the extracted core (see "Crossings of the operating ranges") |
 | Calibration search, Icarus | within 1 LSB in 42 periods | 0 failures | CI run, `tests/cal_search_tb.sv`, RTL |
 
 The CI run gave SIGNOFF OPEN for the doubler and the skewed-process configuration and SIGNOFF PASS for

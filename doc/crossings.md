@@ -17,8 +17,8 @@ outside CI, and each figure here is from the schematic blocks (the flying pair e
 
 ## Block benches
 
-Command: `signoff sim -j 2 signoff/crossings.toml loop bias_startup sequence`, run on the working tree of
-the landing whose benches cap the whole-circuit step at 0.5 ns (the block benches are the same as in CI).
+Command: `signoff sim -j 2 signoff/crossings.toml loop bias_startup sequence`, run on the circuit and
+block benches of commit ddfdbda (the commit whose CI run the README reports).
 Every row was met at every crossing.
 
 | Corner | Loop phase margin, worst of 4 loads and targets | Gain margin, least | Bias start | Pulse at code 0 | Pulse at code 63 | Trigger delay | Transfer overlap | Recharge gap |
@@ -40,7 +40,7 @@ neither section delivers, and the transfers of the two sections overlap by 1.8 n
 ## Whole circuit where headroom is tightest
 
 Command: `signoff sim signoff/crossings.toml pump --corner ff_low_hot --samples 0 --at fclk=2e6 --at
-target=1.8 --at iload=1e-5`, on the circuit and benches of the same landing (0.5 ns step ceiling, trtol 3).
+target=1.8 --at iload=1e-5`, on the circuit and benches of the same commit (0.5 ns step ceiling, trtol 3).
 The run finished in 1,189 s of analysis.
 
 | Figure | ff, 1.08 V, 85 C, 2 MHz, 1.8 V, 10 uA | Limit |
@@ -53,8 +53,8 @@ The run finished in 1,189 s of analysis.
 | Lowest BOT, well forward bias | -127 mV, 444 mV | |
 | Supply current | 49.7 uA | |
 
-The ripple misses its limit at this crossing, where the supply is lowest with fast, hot devices; the
-design review's run of the earlier circuit gave 21.4 mV at the same point. A hand rerun of this deck
+The ripple misses its limit at this crossing, where the supply is lowest with fast, hot devices. A hand
+rerun of this deck
 with every node saved traced the larger part: VOUT rises by 19.7 mV while the idle section is
 precharged, against 7.5 mV at tt, as that section's well is dragged above VOUT (design notes, ripple at
 sf and at ff, 1.08 V, 85 C). It is not mended, so the row `crossings:spec:ripple_low_hot` stands in

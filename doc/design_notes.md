@@ -321,8 +321,8 @@ period), against up to 1,638 s for the slowest run at 4 MHz in that CI run. The 
 10 uA) and the DR26 run were stopped by hand to free the cores for CI. The crossing run at ff, 1.08 V,
 85 C also finished (1,189 s). The typical and fast corners ran whole with trtol 3 only in CI.
 
-In the CI run of this landing (`.ci/run` on a clean clone, eight runs of the main configuration and one
-of the skewed-process one sharing the 8 cores) 41 of the 42 whole-circuit runs finished. The pump runs
+In the CI run of this landing (`.ci/run` on a clean clone of commit ddfdbda, eight runs of the main
+configuration and one of the skewed-process one sharing the 8 cores) 41 of the 42 whole-circuit runs finished. The pump runs
 took 13.9 to 20.6 s of one thread a period (1,055 to 1,336 s a run; at tt, 2 MHz, 1.8 V, 10 uA 415,147
 Newton iterations and 139,410 points against about 498,000 and 166,000 in the fourth round), the
 reduction runs 880 to 950 s and the enable-toggle runs 417 to 452 s. The analysis of every run came to
@@ -576,8 +576,8 @@ corner in the README used the trapezoidal method.
 
 ## Rows still open
 
-Each row below misses its limit in the CI run of the landing that set trtol 3 (schematic blocks with the
-extracted flying pair), or in the run named beside it; `signoff/pending` holds the same rows. The
+Each row below misses its limit in the CI run of commit ddfdbda, which set trtol 3 (schematic blocks
+with the extracted flying pair), or in the run named beside it; `signoff/pending` holds the same rows. The
 attempts are those recorded in the sections above; a row with fewer than three attempts is open work, not
 a row shown to be out of reach.
 

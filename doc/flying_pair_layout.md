@@ -78,7 +78,8 @@ the doubler's configuration.
 The coupling bench holds every switch open, drives both plates of one section with the same small signal,
 and holds the other section's plates and every port. The current into the held plates gives the coupling,
 and the current out of each driven plate gives its load, without the flying capacitor itself. The figures
-below come from `signoff run signoff/flying_pair.toml` on the extracted layout with the finger counts above.
+below come from the CI run of commit ddfdbda (`signoff run signoff/flying_pair.toml`, extracted layout
+with the finger counts above).
 
 | Figure | Limit | tt | slow_cold | fast_hot |
 |---|---|---|---|---|
