@@ -86,10 +86,11 @@ make sim      # build the search logic and the layout, run the pump bench at the
 make check    # what CI runs: the tests, the layout rules, then signoff run on every configuration
 ```
 
-`make sim` runs one condition of the pump bench to the end (about 21 minutes of one thread at the typical
-corner); choose it with `CORNER`, `FCLK`, `TARGET` and `ILOAD`, for example
+`make sim` runs one condition of the pump bench to the end (20.9 minutes of one thread at the typical
+corner, 2 MHz, 1.8 V, 10 uA in the CI run of commit ddfdbda); choose it with `CORNER`, `FCLK`, `TARGET` and `ILOAD`, for example
 `make sim CORNER=slow_cold FCLK=4e6`. `make check` runs 40 whole-circuit runs of the main
-configuration and two of the skewed-process one; on 8 cores the CI run took 104 minutes. `make crossings` runs the block benches at the crossings of the specification's ranges, and the
+configuration and two of the skewed-process one; on 8 cores the CI run of commit ddfdbda took 104
+minutes. `make crossings` runs the block benches at the crossings of the specification's ranges, and the
 pump at ff, 1.08 V, 85 C, outside CI (configuration `signoff/crossings.toml`).
 
 ## Layout of the repository
@@ -102,8 +103,8 @@ pump at ff, 1.08 V, 85 C, outside CI (configuration `signoff/crossings.toml`).
 | `benches/` | ngspice decks: pump, reduction, loop, bias_startup, en_toggle, sequence, coupling, and the block bench stage |
 | `scripts/` | `lv_stress.py`, the thin-oxide stress measurement of the enable-toggle bench; `layout_rules.py`, the latch-up tie and wide-metal spacing rules on a GDS; `layout_png.py`, the layout picture |
 | `tests/` | pytest tests of the scripts, the Icarus testbench of the search, and the planted faults under `tests/faults/` |
-| `signoff/` | the locked limits, the configurations (`doubler.toml`, `flying_pair.toml` for the drawn core, `skew.toml` for the skewed process corners) and the pending list |
-| `doc/` | design notes and the design review |
+| `signoff/` | the locked limits, the configurations (`doubler.toml`, `flying_pair.toml` for the drawn core, `skew.toml` for the skewed process corners, `crossings.toml` for the crossings of the ranges) and the pending list |
+| `doc/` | design notes, the design review, the flying pair layout with its picture, and the crossings of the ranges |
 
 ## Pins
 
