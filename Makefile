@@ -46,8 +46,8 @@ sim: all
 # It runs outside CI; "Crossings of the operating ranges" under doc/ records its results.
 crossings: all
 	status=0; \
-	signoff sim signoff/crossings.toml loop bias_startup sequence --out build/crossings/blocks || status=$$?; \
-	signoff sim signoff/crossings.toml pump --corner ff_low_hot --samples 0 --at fclk=2e6 --at target=1.8 \
+	signoff sim sweeps/crossings.toml loop bias_startup sequence --out build/crossings/blocks || status=$$?; \
+	signoff sim sweeps/crossings.toml pump --corner ff_low_hot --samples 0 --at fclk=2e6 --at target=1.8 \
 		--at iload=1e-5 --out build/crossings/pump || status=$$?; \
 	exit $$status
 
@@ -56,17 +56,19 @@ test: all
 	$(PYTHON) -m pytest -q tests
 
 # Run what CI runs
-# The flying pair's configuration and the skewed-process one (its two runs one after the other on one
-# core) run beside the main configuration, each printing its log when it ends. Every configuration runs
-# even when another fails, and any failure sets the exit status.
+# The flying pair's configuration, the skewed-process one (its two runs one after the other on one core)
+# and the least-need one run beside the main configuration, each printing its log when it ends. Every
+# configuration runs even when another fails, and any failure sets the exit status.
 check: test
 	$(PYTHON) scripts/layout_rules.py build/layout/flying_pair.gds
 	status=0; \
 	signoff run signoff/flying_pair.toml > build/flying_pair.log 2>&1 & pair=$$!; \
 	signoff run -j 1 signoff/skew.toml > build/skew.log 2>&1 & skew=$$!; \
+	signoff run -j 1 signoff/least_need.toml > build/least_need.log 2>&1 & least=$$!; \
 	signoff run $(CONFIG) || status=$$?; \
 	wait $$pair || status=$$?; cat build/flying_pair.log; \
-	wait $$skew || status=$$?; cat build/skew.log; exit $$status
+	wait $$skew || status=$$?; cat build/skew.log; \
+	wait $$least || status=$$?; cat build/least_need.log; exit $$status
 
 clean:
 	rm -rf build

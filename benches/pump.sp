@@ -14,7 +14,9 @@
 
 .param fclk=2e6 target=1.8 iload=1e-5 vdd=1.2 vref=0.6
 
-* Timeline: search within 40 periods, window 2 us later, 1 us off, held-code enable
+* Timeline: search within 40 periods, window 2 us after done, 1 us off, held-code enable
+* The window opens 2 us after the done that the run observes; t_win is its latest start, where a search
+* of 40 periods puts it.
 .param tper={1/fclk}
 .param t_en=0.3u
 .param t_win={t_en + 40*tper + 2u}
@@ -42,24 +44,27 @@ save v(vout) v(xdut.topa) v(xdut.topb) v(xdut.bota) v(xdut.botb) v(xdut.xpair.we
 set xtrtol=3
 tran 0.5n $&t_stop 0 0.5n
 
-* Read the searched code
+* Time the search
 let half_vdd = vdd / 2
-let code_v = (v(xdut.code5)*32 + v(xdut.code4)*16 + v(xdut.code3)*8 + v(xdut.code2)*4 + v(xdut.code1)*2 + v(xdut.code0)) / v(vdd_ip)
-meas tran code find code_v at=$&t_win
 meas tran t_done when v(done)=$&half_vdd rise=1
 let cal_us = (t_done - t_en) * 1e6
 let cal_periods = (t_done - t_en) * fclk
 print cal_us cal_periods
 
+* Read the searched code at the window
+let w_start = t_done + 2u
+let code_v = (v(xdut.code5)*32 + v(xdut.code4)*16 + v(xdut.code3)*8 + v(xdut.code2)*4 + v(xdut.code1)*2 + v(xdut.code0)) / v(vdd_ip)
+meas tran code find code_v at=$&w_start
+
 * Measure the calibrated window
-let w_end = t_win + 4 * tper
-let w_first = t_win + tper
+let w_end = w_start + 4 * tper
+let w_first = w_start + tper
 let w_last = w_end - tper
-meas tran vout_pp pp v(vout) from=$&t_win to=$&w_end
-meas tran vout_avg avg v(vout) from=$&t_win to=$&w_end
-meas tran avg_first avg v(vout) from=$&t_win to=$&w_first
+meas tran vout_pp pp v(vout) from=$&w_start to=$&w_end
+meas tran vout_avg avg v(vout) from=$&w_start to=$&w_end
+meas tran avg_first avg v(vout) from=$&w_start to=$&w_first
 meas tran avg_last avg v(vout) from=$&w_last to=$&w_end
-meas tran isup_avg avg i(vsup) from=$&t_win to=$&w_end
+meas tran isup_avg avg i(vsup) from=$&w_start to=$&w_end
 let ripple_mv = vout_pp * 1000
 let vout_error_pct = 100 * (vout_avg - target) / target
 let drift_mv = abs(avg_last - avg_first) * 1000
@@ -76,8 +81,8 @@ let t_run = t_en + 2.5 * tper
 meas tran top_over_a max top_over from=$&t_run to=$&t_off
 meas tran top_over_bb max top_over_b from=$&t_run to=$&t_off
 meas tran bot_min min bot_low from=0 to=$&t_stop
-meas tran headroom_min min headroom from=$&t_win to=$&w_end
-meas tran vcasc_pp pp v(xdut.vcasc) from=$&t_win to=$&w_end
+meas tran headroom_min min headroom from=$&w_start to=$&w_end
+meas tran vcasc_pp pp v(xdut.vcasc) from=$&w_start to=$&w_end
 let top_over_mv = 1000 * 0.5 * (top_over_a + top_over_bb + abs(top_over_a - top_over_bb))
 let bot_min_mv = 1000 * bot_min
 let headroom_mv = 1000 * headroom_min
@@ -104,9 +109,12 @@ let off_residue_mv = 1000 * (abs(vcasc_off - vcasc_cold) + abs(ctrl_off - ctrl_c
 print off_residue_mv
 
 * Time the held-code enable to the 2 % band
-* The end check sits 20 ns before the stop, where the last time point may fall short of it
+* The settle time is the last point outside the band, so a run that never enters the band still gives
+* a figure (5.5 us, plus 100 us when the output is outside the band at the end). The end check sits
+* 20 ns before the stop, where the last time point may fall short of it.
 let band_err = abs(v(vout) - target) - 0.02 * target
-meas tran t_band when band_err=0 fall=last from=$&t_en2
+let outside = time * (band_err gt 0)
+meas tran t_band max outside from=$&t_en2 to=$&t_stop
 let t_check = t_stop - 20n
 meas tran err_end find band_err at=$&t_check
 meas tran vout_peak max v(vout) from=$&t_en2 to=$&t_stop

@@ -14,7 +14,9 @@
 
 .param fclk=2e6 target=1.8 iload=1e-5 vdd=1.2 vref=0.6
 
-* Timeline: search, calibrated window, PCEN low, disabled window 2 us later
+* Timeline: search, calibrated window 2 us after done, PCEN low, disabled window 2 us later
+* The calibrated window opens 2 us after the done that the run observes; t_win is its latest start,
+* where a search of 40 periods puts it.
 .param tper={1/fclk}
 .param t_en=0.3u
 .param t_win={t_en + 40*tper + 2u}
@@ -24,12 +26,13 @@
 .param t_off={t_stop + 1u}
 .param t_en2={t_stop + 2u}
 .csparam tper={tper}
+.csparam vdd={vdd}
 .csparam t_win={t_win}
 .csparam t_dis={t_dis}
 .csparam t_stop={t_stop}
 
 .control
-save v(vout)
+save v(vout) v(done)
 * Cap the step at 0.5 ns, since a failed step over a self-timed edge (the trigger RC, the one-shot ramp)
 * leaves its diverged iterate to every retry and stops the run
 * Set the truncation-error factor trtol to 3: the co-simulation devices make ngspice lower it from 7 to 1,
@@ -38,9 +41,14 @@ save v(vout)
 set xtrtol=3
 tran 0.5n $&t_stop 0 0.5n
 
+* Find the end of the search
+let half_vdd = vdd / 2
+meas tran t_done when v(done)=$&half_vdd rise=1
+
 * Compare the two windows
-let w_end = t_win + 4 * tper
-meas tran cal_pp pp v(vout) from=$&t_win to=$&w_end
+let w_start = t_done + 2u
+let w_end = w_start + 4 * tper
+meas tran cal_pp pp v(vout) from=$&w_start to=$&w_end
 meas tran dis_pp pp v(vout) from=$&t_dis to=$&t_stop
 let calibrated_mv = 1000 * cal_pp
 let disabled_mv = 1000 * dis_pp

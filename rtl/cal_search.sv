@@ -21,6 +21,7 @@ module cal_search (
 );
 
   localparam int SettlePeriods = 16;
+  localparam int SettleEnd = 19;
   localparam int TrackPeriods = 6;
   localparam int PresetMin = 2;
   localparam int PresetMax = 8;
@@ -84,6 +85,18 @@ module cal_search (
     else run_b <= run_a;
   end
 
+  // Count the periods since EN
+  // The first search after EN settles until period SettleEnd whatever the preset took, so the search
+  // ends within 40 periods of EN; a restart (SEL, PCEN) waits the whole SettlePeriods.
+  logic [4:0] en_periods;
+  logic fresh;
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) en_periods <= '0;
+    else if (!en) en_periods <= '0;
+    else if (en_periods != 5'd31) en_periods <= en_periods + 1'b1;
+  end
+
   logic active, sel_now, hold_now, load_now;
   assign active   = ready && pcen_sync[1];
   assign sel_now  = sel_sync[1];
@@ -96,6 +109,12 @@ module cal_search (
   logic [2:0] bit_index;
   logic [5:0] result;
   logic valid, code_sel, run_sel;
+
+  // Wait of the first search after EN, or of a restart
+  function automatic logic [4:0] settle_wait(input logic first, input logic [4:0] periods);
+    if (first && periods < 5'(SettleEnd - 1)) return 5'(SettleEnd - 1) - periods;
+    return 5'(SettlePeriods - 1);
+  endfunction
 
   // A decision waits longer after the high bits, whose trials move VOUT most
   function automatic logic [4:0] settle_after(input logic [2:0] index);
@@ -119,6 +138,16 @@ module cal_search (
       valid      <= 1'b0;
       code_sel   <= 1'b0;
       run_sel    <= 1'b0;
+      fresh      <= 1'b1;
+    end else if (!en) begin
+      // Keep the code and wait for the next enable
+      state <= IDLE;
+      fresh <= 1'b1;
+      if (load_now) begin
+        code     <= code_in;
+        valid    <= 1'b1;
+        code_sel <= sel_now;
+      end
     end else if (load_now) begin
       // Load a stored code
       code     <= code_in;
@@ -140,7 +169,8 @@ module cal_search (
             result     <= '0;
             code       <= 6'd32;
             bit_index  <= 3'd5;
-            wait_count <= 5'(SettlePeriods - 1);
+            wait_count <= settle_wait(fresh, en_periods);
+            fresh      <= 1'b0;
             state      <= SETTLE;
           end
         end

@@ -15,8 +15,8 @@ module cal_search_tb;
   // Plant: TOP rises above VOUT once the code passes the best one
   // Until the preset ends the comparators see VDD against VOUT, and top_high stands for VOUT below VDD
   logic top_high = 0;
-  assign cmp_a = top_high || (ready && code > best_a);
-  assign cmp_b = top_high || (ready && code > best_b);
+  assign cmp_a = (top_high && !ready) || (ready && code > best_a);
+  assign cmp_b = (top_high && !ready) || (ready && code > best_b);
 
   always #250 clk = ~clk;
 
@@ -37,6 +37,7 @@ module cal_search_tb;
   endtask
 
   int periods;
+  int preset_periods[2] = '{2, 8};
 
   initial begin
     // Check the outputs after two clocks in reset
@@ -74,18 +75,22 @@ module cal_search_tb;
     en = 0;
     repeat (3) @(posedge clk);
 
-    // Search for several best codes
-    for (int target = 0; target < 64; target += 7) begin
-      best_a = target;
-      best_b = target;
-      enable_and_wait(periods);
-      check($sformatf("search reaches %0d within 1 LSB", target), done && (int'(code) >= target - 1) && (int'(code) <= target + 1));
-      $display("     search for %0d took %0d periods", target, periods);
-      check($sformatf("search for %0d ends within 42 periods", target), periods <= 42);
-      check("strobe off after done", !strobe_en);
-      en = 0;
-      repeat (3) @(posedge clk);
+    // Search for several best codes, after the shortest and the longest preset
+    foreach (preset_periods[i]) begin
+      top_high = (preset_periods[i] == 8);
+      for (int target = 0; target < 64; target += 7) begin
+        best_a = target;
+        best_b = target;
+        enable_and_wait(periods);
+        check($sformatf("search reaches %0d within 1 LSB", target), done && (int'(code) >= target - 1) && (int'(code) <= target + 1));
+        $display("     search for %0d after a preset of %0d periods took %0d periods", target, preset_periods[i], periods);
+        check($sformatf("search for %0d ends within 40 periods", target), periods <= 40);
+        check("strobe off after done", !strobe_en);
+        en = 0;
+        repeat (3) @(posedge clk);
+      end
     end
+    top_high = 0;
 
     // Clear the bit when the sections disagree
     best_a = 40;

@@ -91,7 +91,7 @@ corner, 2 MHz, 1.8 V, 10 uA in the CI run of commit ddfdbda); choose it with `CO
 `make sim CORNER=slow_cold FCLK=4e6`. `make check` runs 40 whole-circuit runs of the main
 configuration and two of the skewed-process one; on 8 cores the CI run of commit ddfdbda took 104
 minutes. `make crossings` runs the block benches at the crossings of the specification's ranges, and the
-pump at ff, 1.08 V, 85 C, outside CI (configuration `signoff/crossings.toml`).
+pump at ff, 1.08 V, 85 C, outside CI (configuration `sweeps/crossings.toml`).
 
 ## Layout of the repository
 

@@ -3,7 +3,7 @@
 The locked corners of the specification pair slow devices with low supply and cold, and fast devices with
 high supply and hot. This page records the runs at the other crossings that the ranges allow (supply 1.08
 to 1.32 V, 0 to 85 C, every process and passive corner of the kit), so that a block that works only at
-the locked corners shows up. `make crossings` makes every run below from `signoff/crossings.toml`; it runs
+the locked corners shows up. `make crossings` makes every run below from `sweeps/crossings.toml`; it runs
 outside CI, and each figure here is from the schematic blocks (the flying pair extracted in the pump run).
 
 | Corner | Transistors | Passives | Supply | Temperature |
@@ -17,7 +17,7 @@ outside CI, and each figure here is from the schematic blocks (the flying pair e
 
 ## Block benches
 
-Command: `signoff sim -j 2 signoff/crossings.toml loop bias_startup sequence`, run on the circuit and
+Command: `signoff sim -j 2 sweeps/crossings.toml loop bias_startup sequence`, run on the circuit and
 block benches of commit ddfdbda (the commit whose CI run the README reports).
 Every row was met at every crossing.
 
@@ -39,7 +39,7 @@ neither section delivers, and the transfers of the two sections overlap by 1.8 n
 
 ## Whole circuit where headroom is tightest
 
-Command: `signoff sim signoff/crossings.toml pump --corner ff_low_hot --samples 0 --at fclk=2e6 --at
+Command: `signoff sim sweeps/crossings.toml pump --corner ff_low_hot --samples 0 --at fclk=2e6 --at
 target=1.8 --at iload=1e-5`, on the circuit and benches of the same commit (0.5 ns step ceiling, trtol 3).
 The run finished in 1,189 s of analysis.
 
