@@ -574,6 +574,52 @@ the gear method, which the slow-corner pump run passed beyond that point. The ha
 corner in the README used the trapezoidal method.
 
 
+## The search ran past 40 periods
+
+In the CI run of commit ddfdbda the search took 41.4 periods at tt, 4 MHz, 1.8 V, 10 uA and 41.0 to 43.5
+at slow_cold, against 40. Its 16-period settle wait counted from the end of the preset, and the preset
+ends on the comparators' readiness after 2 to 8 periods, so every period of preset moved done later. The
+pump bench opened its window 40 periods plus 2 us after EN, so where the search ran long the window
+opened only 0.75 to 1.75 us after done. The first search after EN now waits until period 19 counted from
+EN, whatever the preset took; a search restarted by SEL or PCEN still waits the whole 16 periods. The
+pump and reduction benches open their windows 2 us after the done that each run observes, and the
+timeline keeps its old length as the latest place for them.
+
+The Icarus testbench now runs the search for ten codes after presets of 2 and 8 periods: every search
+ends 38 clock edges after EN, where the former logic took 38 and 44. A pump run at tt, 4 MHz, 1.8 V,
+10 uA (`signoff sim`, schematic blocks with the extracted flying pair, the earlier comparator and
+cascode driver) gave 37.4 periods from EN to done, code 18 and 21.5 mV of ripple.
+
+The held-code settle time came from the last falling crossing of the 2 % band, so a run whose output
+never entered the band gave no figure (mismatch sample 8 in that CI run), and signoff dropped every figure
+of that run. The bench now takes the last time point outside the band, so such a run reports 5.5 us, or
+more than 100 us when the output is outside the band at the end.
+
+## Simulation time, sixth round
+
+The 10-period deck of the fifth round was cut from a pump deck at tt, 4 MHz, 1.8 V, 10 uA (schematic
+blocks with the extracted flying pair, trtol 3, 0.5 ns ceiling, `rusage all`). Reruns with one change
+each, two to six runs sharing the 8 cores with other simulations, so the Newton iterations compare
+the changes better than the seconds:
+
+| Change | Accepted points | Rejected | Newton iterations | Analysis time | Result |
+|---|---|---|---|---|---|
+| none (Sparse 1.3 solver) | 15,294 | 3,130 | 59,414 | 121.0 s | finished |
+| KLU | 15,291 | 3,151 | 59,462 | 116.1 s | finished |
+| KLU, vntol 10 uV, abstol 100 pA | 15,316 | 3,149 | 57,577 | 111.9 s | finished |
+| KLU, abstol 100 pA | 15,288 | 3,155 | 58,385 | 115.6 s | finished |
+| KLU, vntol 10 uV, abstol 100 pA, itl4 30 | 15,316 | 3,149 | 57,577 | 128.0 s | finished |
+| KLU, vntol 10 uV, abstol 100 pA, chgtol 1e-13 | 13,024 | 2,102 | 48,858 | 112.1 s | finished |
+| KLU, 5 ns ceiling, guide corners every 0.5 ns from 8 to 50 ns after each CLK edge | 18,334 | 2,693 | 65,004 | 123.4 s | finished |
+
+Device evaluation took 87 % of the analysis time (105 s of 121 s in the first row); the matrix
+factor and solve took 8 %, which KLU cuts by a third. A Newton limit of 30 iterations a point changed
+nothing, so the rejected points are truncation-error rejections, not failed iterations. Guide corners
+in place of the ceiling cost more than they save, since each restarts the step at a tenth of the gap to
+the next corner. A charge tolerance of 1e-13 took 18 % fewer iterations on the short deck, but a whole
+run with it at tt, 2 MHz, 1.8 V, 10 uA stopped with "timestep too small" at 3.018 us, so it is not used. The benches take KLU with absolute tolerances of 10 uV and 100 pA, 5 % fewer seconds and
+3 % fewer iterations.
+
 ## Rows still open
 
 Each row below misses its limit in the CI run of commit ddfdbda, which set trtol 3 (schematic blocks
