@@ -54,23 +54,26 @@ RCODE1 code1_src code1 1k
 RCODE0 code0_src code0 1k
 
 * Comparator inputs
-* A sees INP 2 mV above INN until tswitch and 2 mV below after it; B the reverse
-VTOPA topa 0 pwl(0 {vcm+0.002} {tswitch} {vcm+0.002} {tswitch+2n} {vcm-0.002})
-VTOPB topb 0 pwl(0 {vcm-0.002} {tswitch} {vcm-0.002} {tswitch+2n} {vcm+0.002})
+* Each TOP equals VOUT while its section delivers, which the comparator stores as its zero. Otherwise A
+* sits 2 mV above VOUT until tswitch and 2 mV below after it; B the reverse.
 VVOUT vout 0 {vcm}
+VSTEPA step_a 0 pwl(0 0.002 {tswitch} 0.002 {tswitch+2n} -0.002)
+VSTEPB step_b 0 pwl(0 -0.002 {tswitch} -0.002 {tswitch+2n} 0.002)
+BTOPA topa 0 v=v(vout) + v(step_a)*(1 - v(xfera)/v(supplyc))
+BTOPB topb 0 v=v(vout) + v(step_b)*(1 - v(xferb)/v(supplyc))
 
 * Blocks
 XCLOCK vdd 0 en pcen strobe_en clk pulse trig run_a run_b ready recha rechb xfera xferb prea preb stra strb preset
 + clkd clock_gen
 XPULSE vdd 0 en trig code5 code4 code3 code2 code1 code0 pulse pulse_gen
-XCMPA vddc 0 stra topa vout cmpa comparator
-XCMPB vddc 0 strb topb vout cmpb comparator
+XCMPA vddc 0 strobe_en xfera stra topa vout cmpa comparator
+XCMPB vddc 0 strobe_en xferb strb topb vout cmpb comparator
 
 * Loads
 * RECH: SW2 gate (lv NMOS 20u) and an inverter into the level shifter, 70 fF
 * XFER: inverter into the level shifter and the steering-cascode driver, 60 fF
 * PRE: precharge switch gate, 50 fF; CLKD: logic clock tree, 50 fF; PRESET: output switch driver, 50 fF
-* STR: the comparator tail and reset gates plus 20 fF of wire; comparator OUT: logic input, 10 fF
+* STR: the comparator's phase gate plus 20 fF of wire; comparator OUT: logic input, 10 fF
 CRECHA recha 0 70f
 CRECHB rechb 0 70f
 CXFERA xfera 0 60f

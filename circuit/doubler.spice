@@ -61,8 +61,8 @@ xdecap_r VDD vdd_decap VSS rppd w=60u l=1u
 xdecap VSS vdd_decap VSS VSS sg13_lv_nmos w=1600u l=2u ng=160 as=272p ad=272p ps=3.5m pd=3.5m
 
 * Comparators, TOP against VOUT
-xcmp_a VDD VSS stra topa VOUT cmpa comparator
-xcmp_b VDD VSS strb topb VOUT cmpb comparator
+xcmp_a VDD VSS strobe_en xfera stra topa VOUT cmpa comparator
+xcmp_b VDD VSS strobe_en xferb strb topb VOUT cmpb comparator
 xinv_ca cmpa_n cmpa VDD VSS sg13g2_inv_1
 xinv_cb cmpb_n cmpb VDD VSS sg13g2_inv_1
 
