@@ -103,7 +103,8 @@ pump at ff, 1.08 V, 85 C, outside CI (configuration `sweeps/crossings.toml`).
 | `benches/` | ngspice decks: pump, reduction, loop, bias_startup, en_toggle, sequence, coupling, and the block bench stage |
 | `scripts/` | `lv_stress.py`, the thin-oxide stress measurement of the enable-toggle bench; `layout_rules.py`, the latch-up tie and wide-metal spacing rules on a GDS; `layout_png.py`, the layout picture |
 | `tests/` | pytest tests of the scripts, the Icarus testbench of the search, and the planted faults under `tests/faults/` |
-| `signoff/` | the locked limits, the configurations (`doubler.toml`, `flying_pair.toml` for the drawn core, `skew.toml` for the skewed process corners, `crossings.toml` for the crossings of the ranges) and the pending list |
+| `signoff/` | the locked limits, the configurations (`doubler.toml`, `flying_pair.toml` for the drawn core, `skew.toml` for the skewed process corners, `least_need.toml` for slow devices at the highest supply and temperature) and the pending list |
+| `sweeps/` | `crossings.toml`, the configuration of `make crossings`, which runs outside CI |
 | `doc/` | design notes, the design review, the flying pair layout with its picture, and the crossings of the ranges |
 
 ## Pins

@@ -620,6 +620,39 @@ the next corner. A charge tolerance of 1e-13 took 18 % fewer iterations on the s
 run with it at tt, 2 MHz, 1.8 V, 10 uA stopped with "timestep too small" at 3.018 us, so it is not used. The benches take KLU with absolute tolerances of 10 uV and 100 pA, 5 % fewer seconds and
 3 % fewer iterations.
 
+## The amplifier's offset filled the accuracy limit
+
+A block Monte Carlo run of the error amplifier at tt had given a sigma of 7.1 mV at FB (1.18 % of
+0.6 V, worst 3.0 %), 5.9 mV of it from the 1u/1u PMOS mirror load, since the degenerated pair refers
+load mismatch to its input with a gain of about 2. The load is now 4u/2u with about 118 kOhm under each
+side, shorted until READY so that the tripled preset tail keeps the pair in saturation, and the
+degeneration resistors keep their 91 kOhm at 38 times the old area. Two drain-level resistors give both
+pair drains and both load drains equal voltages. The input pair is unchanged, since its gate loads FB
+and would cost loop phase margin.
+
+The bench `amp_offset` closes the amplifier through the V-to-I converter into a resistor at FB and
+prints FB less VREF. Runs by `signoff sim` with 20 samples at each corner and both loads (schematic):
+
+| Corner | Load | Offset range | Mean | Sigma | Worst sample |
+|---|---|---|---|---|---|
+| tt | 1 uA | -3.02 to 3.98 mV | 0.45 mV | 1.98 mV | +3.98 mV (sample 6) |
+| tt | 10 uA | -3.60 to 3.41 mV | -0.14 mV | 1.97 mV | -3.60 mV (sample 3) |
+| slow_cold | 1 uA | -3.39 to 3.70 mV | 0.11 mV | 2.01 mV | +3.70 mV (sample 6) |
+| slow_cold | 10 uA | -4.34 to 3.01 mV | -0.83 mV | 1.99 mV | -4.34 mV (sample 8) |
+| fast_hot | 1 uA | -2.20 to 4.52 mV | 1.11 mV | 1.94 mV | +4.52 mV (sample 6) |
+| fast_hot | 10 uA | -3.02 to 3.69 mV | 0.23 mV | 1.92 mV | +3.69 mV (sample 6) |
+
+Every sample is within the row's 5 mV, but the sigma of about 2 mV puts 3 sigma at 5.8 to 6.0 mV,
+over the 5 mV of the architecture's budget. The input pair alone sets most of it: the kit's mismatch
+model gives the 4u/2u NMOS about 1.4 mV a device, 1.95 mV for the pair, and a scratch run with the
+pair's mismatch switched off gave 0.93 to 1.25 mV. Two scratch tries on the REF-side device only
+(whose gate does not load FB) did not help: an 8u/4u device moved the offset by 23 to 41 mV through
+the kit's length dependence of the threshold, and four 4u/2u units in series-parallel gave 1.72 mV
+sigma with a -3.0 mV shift and six samples outside 5 mV. The 3 sigma budget therefore needs a larger
+pair and a matching look at the phase margin. The loop bench gave 55.9 deg worst (fast_hot, 1 uA,
+1.5 V) against 55.2 deg before; the gain margin fell from 21.7 to 28.7 dB to 16.2 to 22.3 dB, since the
+larger load lowers the mirror pole.
+
 ## Rows still open
 
 Each row below misses its limit in the CI run of commit ddfdbda, which set trtol 3 (schematic blocks
