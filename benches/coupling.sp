@@ -10,11 +10,14 @@ VMID MID 0 {vdd-0.3}
 VVCASC VCASC 0 {vdd-0.6}
 VVBPRE VBPRE 0 {vdd-0.55}
 
-* Every switch open: SW1 and SW4 gates at the driver's high level, recharge, transfer and precharge low
+* Every switch open: SW1 and SW4 gates at the driver's high level, the SW1 drivers' other plates at VDD,
+* recharge, transfer and precharge low
 VG1A G1A 0 {2*vdd}
 VG4A G4A 0 {2*vdd}
 VG1B G1B 0 {2*vdd}
 VG4B G4B 0 {2*vdd}
+VBOOST1A BOOST1A 0 {vdd}
+VBOOST1B BOOST1B 0 {vdd}
 VRECHA RECHA 0 0
 VRECHB RECHB 0 0
 VXFERA XFERA 0 0
@@ -29,7 +32,7 @@ VBA BOTA 0 dc 0.5 ac 1
 VTB TOPB 0 dc {vdd} ac 0
 VBB BOTB 0 dc 0 ac 0
 
-XDUT VDD VSS VOUT MID VCASC VBPRE G1A G4A G1B G4B RECHA RECHB XFERA XFERB PREA PREB TOPA TOPB BOTA BOTB flying_pair
+XDUT VDD VSS VOUT MID VCASC VBPRE G1A G4A G1B G4B BOOST1A BOOST1B RECHA RECHB XFERA XFERB PREA PREB TOPA TOPB BOTA BOTB flying_pair
 
 .control
 set num_threads=1

@@ -33,13 +33,16 @@ vg1a g1a 0 {2*vdd}
 vg4a g4a 0 0
 vg1b g1b 0 0
 vg4b g4b 0 {2*vdd}
+* Other plates of the SW1 drivers, which bias the wells
+vboost1a boost1a 0 {vdd}
+vboost1b boost1b 0 {2*vdd}
 
 * Blocks of the loop
 xbias vdd_ip 0 en vbn vbp vcasc vbpre bias
 xdiv vout 0 en sel fb divider
 xamp vdd_ip 0 en en vbn vref_pin fb ctrl_amp error_amp
 xsrc vdd_ip 0 en ctrl vbn mid current_source
-xpair vdd_ip 0 vout mid vcasc vbpre g1a g4a g1b g4b recha rechb xfera xferb prea preb topa topb bota botb flying_pair
+xpair vdd_ip 0 vout mid vcasc vbpre g1a g4a g1b g4b boost1a boost1b recha rechb xfera xferb prea preb topa topb bota botb flying_pair
 xout vdd_ip 0 vout en preset output_switch
 xcout1 vout 0 cap_cmim w=25.7u l=25.7u
 xcout2 vout 0 cap_cmim w=25.7u l=25.7u

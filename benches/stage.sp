@@ -51,13 +51,13 @@ XIG1A G1AIN RECHA VDD 0 sg13g2_inv_1
 XIG4A G4AIN XFERA VDD 0 sg13g2_inv_1
 XIG1B G1BIN RECHB VDD 0 sg13g2_inv_1
 XIG4B G4BIN XFERB VDD 0 sg13g2_inv_1
-XLG1A VDD 0 G1AIN G1A level_shifter
-XLG4A VDD 0 G4AIN G4A level_shifter
-XLG1B VDD 0 G1BIN G1B level_shifter
-XLG4B VDD 0 G4BIN G4B level_shifter
+XLG1A VDD 0 G1AIN G1A BOOST1A level_shifter
+XLG4A VDD 0 G4AIN G4A BOOST4A level_shifter
+XLG1B VDD 0 G1BIN G1B BOOST1B level_shifter
+XLG4B VDD 0 G4BIN G4B BOOST4B level_shifter
 
 * Power stage
-XPAIR VDD 0 VOUT MID VCASC VBPRE G1A G4A G1B G4B RECHA RECHB XFERA XFERB PREA PREB TOPA TOPB BOTA BOTB flying_pair
+XPAIR VDD 0 VOUT MID VCASC VBPRE G1A G4A G1B G4B BOOST1A BOOST1B RECHA RECHB XFERA XFERB PREA PREB TOPA TOPB BOTA BOTB flying_pair
 XOUT VDD 0 VOUT EN PRESET output_switch
 
 * Output load
@@ -71,7 +71,8 @@ RLOAD VOUT 0 {target/iload}
 .options method=gear reltol=1e-4 rshunt=1e12
 
 .control
-save v(vout) v(topa) v(topb) v(bota) v(botb) v(vdd) v(mid) v(g1a) v(g4a) v(g1b) v(g4b) v(xfera) v(xferb)
+set num_threads=1
+save v(xpair.wella) v(xpair.wellb) v(vout) v(topa) v(topb) v(bota) v(botb) v(vdd) v(mid) v(g1a) v(g4a) v(g1b) v(g4b) v(xfera) v(xferb)
 let size = 24
 let widths = vector(size)
 let ripples = vector(size)
@@ -83,6 +84,7 @@ let ls_highs = vector(size)
 let ls_overs = vector(size)
 let mid_maxes = vector(size)
 let drifts = vector(size)
+let well_fwds = vector(size)
 
 * Search plan
 * Width 0 first, then 2 ns steps from 4 ns until the ripple turns up, then 1 ns and 0.5 ns either side of the best.
@@ -120,6 +122,12 @@ while mode < 4
   meas tran bot_b_min min v(botb) from=$&start to=$&stop
   meas tran mid_peak max v(mid) from=$&start to=$&stop
 
+  * Find the well forward bias over the whole run
+  let well_fwd_a = 0.5*(v(topa) + v(vout) + abs(v(topa) - v(vout))) - v(xpair.wella)
+  let well_fwd_b = 0.5*(v(topb) + v(vout) + abs(v(topb) - v(vout))) - v(xpair.wellb)
+  meas tran well_fwd_a_max max well_fwd_a from=0 to=$&stop
+  meas tran well_fwd_b_max max well_fwd_b from=0 to=$&stop
+
   * Headroom only while a section delivers
   let room_a = v(vdd) - v(bota) + 10*(v(xfera) lt supply/2)
   let room_b = v(vdd) - v(botb) + 10*(v(xferb) lt supply/2)
@@ -151,6 +159,7 @@ while mode < 4
   let ls_overs[index] = 1000*min(min(g1a_end - vout_g1a, g4a_end - vout_g4a), min(g1b_end - vout_g1b, g4b_end - vout_g4b))
   let mid_maxes[index] = mid_peak
   let drifts[index] = 1000*(vout_last - vout_first)
+  let well_fwds[index] = 1000*max(well_fwd_a_max, well_fwd_b_max)
   let ripple_now_mv = ripples[index]
   print ripple_now_mv
 
@@ -228,8 +237,10 @@ let ls_high_min_v = ls_highs[best]
 let ls_over_vout_mv = ls_overs[best]
 let mid_max_v = mid_maxes[best]
 let drift_mv = drifts[best]
+let well_fwd_mv = vecmax(well_fwds)
 let periods_run = tstop/period
 let runs = count
 print ripple_off_mv ripple_mv best_pw_ns reduction_pct vout_avg vout_avg_off drift_mv
 print top_over_mv bot_min_mv headroom_mv ls_high_min_v ls_over_vout_mv mid_max_v periods_run runs
+print well_fwd_mv
 .endc

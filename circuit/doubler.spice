@@ -38,13 +38,13 @@ xinv_ra recha_n recha VDD VSS sg13g2_inv_1
 xinv_xa xfera_n xfera VDD VSS sg13g2_inv_1
 xinv_rb rechb_n rechb VDD VSS sg13g2_inv_1
 xinv_xb xferb_n xferb VDD VSS sg13g2_inv_1
-xls_1a VDD VSS recha_n g1a level_shifter
-xls_4a VDD VSS xfera_n g4a level_shifter
-xls_1b VDD VSS rechb_n g1b level_shifter
-xls_4b VDD VSS xferb_n g4b level_shifter
+xls_1a VDD VSS recha_n g1a boost1a level_shifter
+xls_4a VDD VSS xfera_n g4a boost4a level_shifter
+xls_1b VDD VSS rechb_n g1b boost1b level_shifter
+xls_4b VDD VSS xferb_n g4b boost4b level_shifter
 
 * Power stage
-xpair VDD VSS VOUT mid vcasc vbpre g1a g4a g1b g4b recha rechb xfera xferb prea preb topa topb bota botb flying_pair
+xpair VDD VSS VOUT mid vcasc vbpre g1a g4a g1b g4b boost1a boost1b recha rechb xfera xferb prea preb topa topb bota botb flying_pair
 xout VDD VSS VOUT en_b preset output_switch
 
 * Output capacitor, two MIM units of about 1 pF

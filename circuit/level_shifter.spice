@@ -1,6 +1,6 @@
 * Bootstrapped level shifter
 
-.subckt level_shifter VDD VSS IN OUT
+.subckt level_shifter VDD VSS IN OUT BOOSTB
 
 * Plate drivers
 * inv_1 is enough for the small plate and the pull-down gate
@@ -11,7 +11,7 @@ XI2 DRIVE INB VDD VSS sg13g2_inv_4
 * Bootstrap capacitors
 * CA carries the switch gate charge (about 0.26 pF of SW1 gate), so it is 20 times that load
 XCA BOOSTA DRIVE cap_cmim w=30u l=30u m=4
-* CB only lifts the gates of MN1 and MP1
+* CB lifts the gates of MN1 and MP1, and on the SW1 drivers the gate of the well bias device
 XCB BOOSTB INB cap_cmim w=15u l=15u
 
 * Cross-coupled recharge from VDD
@@ -45,7 +45,8 @@ CTB BOOSTB VSS 1.1f
 * Wire and well loads, estimated
 * BOOSTA includes the n-well of MP1
 CWA BOOSTA VSS 15f
-CWB BOOSTB VSS 3f
+* BOOSTB includes the route to the flying pair's well bias device
+CWB BOOSTB VSS 10f
 CWO OUT VSS 10f
 
 .ends level_shifter

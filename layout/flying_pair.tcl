@@ -231,7 +231,7 @@ set track_base [expr {$half_y + 16.0}]
 set track_pitch 1.2
 
 set shared {VDD VSS VOUT MID VCASC VBPRE}
-set local {BOT TOP WELL CASCG PRESRC PREN G1 G4 RECH XFER PRE}
+set local {BOT TOP WELL FLOOR LINK CASCG PRESRC PREN G1 BOOST1 G4 RECH XFER PRE}
 set unit_cell [magic::gencell_makecell sg13g2::cap_cmim w 30 l 30]
 set hold_cell [magic::gencell_makecell sg13g2::cap_cmim w 15 l 15]
 
@@ -305,10 +305,13 @@ proc section {s} {
     set devices {
         sg13_hv_pmos 200 0.4 8 {TOP G1 VDD WELL} sw1
         sg13_hv_pmos 8 0.4 1 {VOUT G4 TOP WELL} sw4
-        sg13_hv_pmos 4 0.4 1 {WELL VOUT TOP WELL} ws1
-        sg13_hv_pmos 4 0.4 1 {WELL TOP VOUT WELL} ws2
+        sg13_hv_pmos 2 0.4 1 {WELL BOOST1 G1 WELL} wb
+        sg13_hv_pmos 2 2.0 1 {WELL G1 LINK WELL} fl2
+        sg13_hv_pmos 2 2.0 1 {LINK BOOST1 FLOOR WELL} fl1
+        sg13_hv_pmos 4 0.4 1 {FLOOR VOUT TOP FLOOR} ws1
+        sg13_hv_pmos 4 0.4 1 {FLOOR TOP VOUT FLOOR} ws2
         sg13_lv_nmos 20 0.13 1 {BOT RECH VSS VSS} sw2
-        sg13_lv_nmos 4 0.13 1 {CASCG XFER VCASC VSS} cgn
+        sg13_lv_nmos 12 0.13 1 {CASCG XFER VCASC VSS} cgn
         inverter 0 0 0 {PREN PRE VDD VSS} pri
         sg13_lv_pmos 0.3 0.5 1 {CASCG XFER VDD VDD} cgp
         sg13_lv_pmos 30 1.0 2 {PRESRC VBPRE VDD VDD} prs
@@ -365,7 +368,7 @@ proc section {s} {
         set ty [track_y $net]
         set lo [expr {[tcl::mathfunc::min {*}$xs($net)] - 0.2}]
         set hi [expr {[tcl::mathfunc::max {*}$xs($net)] + 0.2}]
-        if {$net in {G1 G4 RECH XFER PRE}} {
+        if {$net in {G1 BOOST1 G4 RECH XFER PRE}} {
             set lo [expr {$lo - 3.0}]
             rect m3 $lo [expr {$ty - 0.2}] $hi [expr {$ty + 0.2}]
             pin $net$s m3 [expr {$lo + 0.5}] $ty

@@ -574,6 +574,44 @@ the gear method, which the slow-corner pump run passed beyond that point. The ha
 corner in the README used the trapezoidal method.
 
 
+## Cascode hand-over and well bias
+
+Two changes answer design review rows DR27, DR31, DR38 and DR39, in the schematic and the layout script
+alike. The pull-down of each cascode gate driver is 12 um wide instead of 4 um, because it has only VDD
+less VCASC of gate drive and at slow_cold it let the incoming steering cascode take Im about 25 ns late.
+The wells of SW1 and SW4 now follow the SW1 driver. An hv PMOS from G1 to the well, whose gate is the
+driver's other bootstrap plate (BOOSTB, a new port of `level_shifter`, brought to `flying_pair` as
+BOOST1A and BOOST1B), ties the well to G1 at about 2 VDD from the fall of RECH through the hand-over.
+The higher-of switch of TOP and VOUT now drives its own node (FLOOR), which reaches the well through two
+series hv PMOS links gated by BOOST1 and G1. One of the two is off whenever the drivers run, so the
+floor only sets the well before the first edge after a cold start. Each section extracts as 26 MOSFETs.
+
+The runs below use the extracted flying pair and the schematics of the other blocks, one thread each.
+
+| Run | Code | Search (periods) | Ripple | Well forward | Lowest BOT | Output error |
+|---|---|---|---|---|---|---|
+| pump, slow_cold, 4 MHz, 1.8 V, 10 uA | 31 | 43.46 | 13.2 mV | 191 mV | -195 mV | -0.135 % |
+| pump, tt, 2 MHz, 1.8 V, 1 uA | 18 | 38.95 | 13.4 mV | 101 mV | -30 mV | 0.086 % |
+| pump, slow devices, 1.32 V, 85 C, 4 MHz, 1.8 V, 10 uA | 7 | 42.39 | 15.7 mV | 100 mV | -263 mV | -0.124 % |
+
+At slow_cold the ripple was 54.2 mV before (DR39). In the window the incoming XFER rises, the outgoing one
+falls about 4 ns later, and the incoming BOT stops falling within 2.5 ns and then rises steadily. MID
+moves by at most 35 mV for about 5 ns, where it rose by 63 mV and the hand-over took 25 ns before. VOUT
+still falls by about 12 mV over the first 10 ns after the hand-over and climbs back over the rest of the
+half period. That step is most of the remaining ripple, and its parts were not separated. The largest
+well forward bias falls during the search (10.1 us) at slow_cold, and on the first edges of A and B at tt.
+
+The stage bench at tt, run by hand on the same netlists (it sits in no configuration), gave 6.3 mV at the
+best pulse width of 12.5 ns, 86.9 mV with the pulse off, and 92.7 % reduction. Its well forward bias
+reached 213 mV on A's first edge and 320 to 372 mV on B's first edge over the 11 widths. This bench
+starts B half a period after A without a preset that waits for the load, so VOUT has already risen to
+1.36 V when B's drivers first run. B's well then stands at 1.08 V on the floor, because TOP and VOUT are within a
+threshold of each other and the floor switch is in its dead band. At the RECHB fall the well bias device
+also conducts for about a ns before G1B rises. The pump holds VOUT near VDD until the first transfers,
+so this case does not arise there. A scratch copy at 12.5 ns with the well bias device at 2 um by 2 um
+gave 232 mV on A and 305 mV on B, against 213 and 367 mV at 0.4 um. Neither length keeps this bench under
+300 mV, and the pump runs above use 0.4 um.
+
 ## Rows still open
 
 Each row below misses its limit in the CI run of commit ddfdbda, which set trtol 3 (schematic blocks

@@ -35,9 +35,10 @@ column and a B column, and between each spine and the column ends of the other s
 Metal5 and a TopMetal1 layer tied through TopVia1, because a Metal5 shield alone leaves the top plates of
 neighbouring units facing each other across the gap.
 
-Each section's devices sit in one row beside its spines: the well-hold MIM, SW1, SW4 and the two well
-switch devices in their n-wells on WELL, SW2 and the cascode gate pull-down, the kit inverter, then the
-PMOS devices on VDD (the cascode gate pull-up, the precharge source and switch, the steering cascode).
+Each section's devices sit in one row beside its spines: the well-hold MIM, SW1, SW4, the well bias
+device and the two floor links in their n-wells on WELL, the two devices of the floor switch in their
+n-wells on FLOOR, SW2 and the cascode gate pull-down, the kit inverter, then the PMOS devices on VDD (the
+cascode gate pull-up, the precharge source and switch, the steering cascode).
 Every transistor has its own guard ring, so each N+ area outside an n-well lies within a few um of a
 substrate tie. The terminals come out on Metal3 and Metal2, drop on Metal4 to one Metal3 track per net
 below the row, and the shared nets reach the other section through Metal4 buses along both sides of the
@@ -48,16 +49,18 @@ of their time in the MOSFET models. SW1 and SW2 are therefore drawn with few, wi
 total W and L of the schematic. The LV PMOS devices keep fingers of at most 15 um, because the kit's PSP
 model of sg13_lv_pmos stops scaling with the finger width above about 15 um: at L = 1 um, 30 um in one
 finger carries 68 uA where two fingers of 15 um carry 142 uA, and 25 um carries less than 20 um. The hv
-PMOS and LV NMOS scale linearly up to at least 30 um a finger. Each section extracts as 23 MOSFETs, the
-kit inverter's two included, so the block has 46.
+PMOS and LV NMOS scale linearly up to at least 30 um a finger. Each section extracts as 26 MOSFETs, the
+kit inverter's two included, so the block has 52.
 
 | Device | Type | W / L (um) | Fingers |
 |---|---|---|---|
 | SW1 | hv PMOS | 200 / 0.4 | 8 |
 | SW4 | hv PMOS | 8 / 0.4 | 1 |
-| Well switch, each of two | hv PMOS | 4 / 0.4 | 1 |
+| Well bias | hv PMOS | 2 / 0.4 | 1 |
+| Floor link, each of two | hv PMOS | 2 / 2 | 1 |
+| Floor switch, each of two | hv PMOS | 4 / 0.4 | 1 |
 | SW2 | LV NMOS | 20 / 0.13 | 1 |
-| Cascode gate pull-down | LV NMOS | 4 / 0.13 | 1 |
+| Cascode gate pull-down | LV NMOS | 12 / 0.13 | 1 |
 | Cascode gate pull-up | LV PMOS | 0.3 / 0.5 | 1 |
 | Precharge source | LV PMOS | 30 / 1.0 | 2 |
 | Precharge switch | LV PMOS | 4 / 0.13 | 1 |
@@ -78,14 +81,15 @@ the doubler's configuration.
 The coupling bench holds every switch open, drives both plates of one section with the same small signal,
 and holds the other section's plates and every port. The current into the held plates gives the coupling,
 and the current out of each driven plate gives its load, without the flying capacitor itself. The figures
-below come from the CI run of commit ddfdbda (`signoff run signoff/flying_pair.toml`, extracted layout
-with the finger counts above).
+below come from a `make layout-check` run of the layout with the well bias and the 12 um cascode gate
+pull-down (`signoff run signoff/flying_pair.toml`, extracted layout with the finger counts above). The
+bench holds the SW1 drivers' other plates (BOOST1A, BOOST1B) at VDD, as with every switch open.
 
 | Figure | Limit | tt | slow_cold | fast_hot |
 |---|---|---|---|---|
 | A to B coupling | at most 10 fF | 0 fF | 0 fF | 0 fF |
-| TOP plate load, worse section | at most 400 fF | 264.9 fF | 264.6 fF | 261.3 fF |
-| BOT plate load, worse section | at most 400 fF | 393.3 fF | 394.7 fF | 392.0 fF |
+| TOP plate load, worse section | at most 400 fF | 257.8 fF | 261.1 fF | 255.4 fF |
+| BOT plate load, worse section | at most 400 fF | 393.0 fF | 394.4 fF | 391.8 fF |
 
 Magic finds no capacitance between an A net and a B net, so the coupling reads zero. With the TopMetal1
 layer of the shields left out (the planted fault), it reads 22.7 fF. The BOT load is within 1.5 % of its
