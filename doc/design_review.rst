@@ -4,7 +4,8 @@ Design review
 The plan of the doubler was reviewed before design work by reviewers who had no part in it. They worked
 concrete cases through the plan by hand and reported only faults that they could show. A second round
 read the plan and the specification again and found cases DR12 to DR16, and reviews of the first
-whole-circuit landing found DR17 to DR27. Each row below gives the failing
+whole-circuit landing found DR17 to DR27. Block Monte Carlo runs of the comparator and the amplifier,
+a review of the plan's changes for mismatch and a waveform run at the slow corner found DR28 to DR39. Each row below gives the failing
 case, its severity, the fix, and the test or run that covers it. A row marked "planned" names the part
 of the work that will cover it and stands on the pending list until then.
 
@@ -219,3 +220,97 @@ of the work that will cover it and stands on the pending list until then.
        cascode gate takes about 18 ns to reach VCASC, so at the hand-over neither cascode carries Im
        for several ns and MID rises by 110 mV (design notes, ripple at sf and at ff, 1.08 V, 85 C); open.
      - Rows ``ripple_skew`` and ``accuracy_skew`` of the skewed-process configuration.
+   * - DR28
+     - The comparator could not resolve TOP against VOUT once devices mismatch. Its hv NMOS pair had its
+       gates at 1.5 to 1.8 V and its drains reset to the 1.2 V supply, so it started in triode and the
+       small latch devices set the decision: a block Monte Carlo run gave an offset sigma of 166 mV at tt,
+       and at slow_cold 5 of 20 samples never changed their decision. One LSB of precharge charge is about
+       19 mV of TOP, so the search landed codes away from the need.
+     - blocker
+     - TOP and VOUT reach a thin-oxide pair through fixed MIM coupling capacitors, whose low sides are
+       reset inside the supply range with each pair device diode-connected while its section delivers
+       and TOP equals VOUT, so the offset is stored there. @CMPFIG@
+     - Own row ``comparator_offset`` (``comparator_offset.offset_mv``, 20 samples at each corner, every
+       sample within 6 mV); the locked rows ``ripple_mismatch`` and ``output_accuracy_mismatch``.
+   * - DR29
+     - The error amplifier's offset nearly filled the accuracy limit: a block Monte Carlo run gave a sigma
+       of 7.1 mV at FB at tt, 5.9 mV of it from the 1u/1u mirror load.
+     - major
+     - A 4u/2u load with its own 118 kOhm degeneration, shorted until READY, and degeneration resistors of
+       38 times the area. Every sample lies within 5 mV (sigma 1.92 to 2.01 mV, worst 4.52 mV at
+       fast_hot). The 3 sigma of about 6 mV is still over the budget's 5 mV, and the input pair alone
+       gives 1.95 mV of the sigma (design notes, the amplifier's offset).
+     - Own row ``amp_offset`` (``amp_offset.offset_mv``, 20 samples at each corner and at 1 and 10 uA);
+       ``output_accuracy_mismatch``.
+   * - DR30
+     - The pump bench opened its window 40 periods plus 2 us after EN, but the search ran up to 43.5
+       periods at slow_cold, so the window opened 0.75 to 1.75 us after done.
+     - major
+     - The settle wait counts from EN (DR34), and the pump and reduction benches open their windows 2 us
+       after the done that each run observes.
+     - Row ``search_time`` (``pump.cal_periods``) at every point of the grid; ``ripple`` at slow_cold,
+       4 MHz.
+   * - DR31
+     - The SW1 and SW4 well was forward-biased by 346 to 651 mV against the higher of TOP and VOUT in every
+       run, since the well switch followed TOP only a PMOS threshold late.
+     - major
+     - See DR38.
+     - Row ``well_forward`` (``pump.well_fwd_mv``) at every point of the grid; the ff, 1.08 V, 85 C
+       crossing by ``make crossings``.
+   * - DR32
+     - CI took 104 of its 120 minutes (761 CPU-minutes of analysis), so every new bench risked the time
+       limit.
+     - major
+     - The precharge-floor run moved into a configuration that runs beside the main one, the benches
+       solve with KLU at absolute tolerances of 10 uV and 100 pA, and the new block benches take seconds
+       a run. @CPUFIG@
+     - ``.ci/run`` prints its wall time and the analysis time of each run; ``cpu_budget`` on the pending
+       list.
+   * - DR33
+     - ``signoff/crossings.toml`` sat among the configurations that CI runs whole, but CI did not run it.
+     - minor
+     - The configuration of ``make crossings`` is ``sweeps/crossings.toml``; every configuration in
+       ``signoff/`` runs in ``make check``.
+     - ``make check`` and ``.ci/run``.
+   * - DR34
+     - Counted from the hand-over, the settle wait could not fit the search in 40 periods once the preset
+       ran to its eight-period limit.
+     - major
+     - The first search after EN waits until period 19 counted from EN, whatever the preset takes, so
+       every search from EN ends 38 clock edges after it.
+     - ``tests/cal_search_tb.sv`` (ten codes after presets of 2 and 8 periods, each within 40 periods);
+       row ``search_time`` at every point of the grid.
+   * - DR35
+     - A comparator offset of 15 mV is 0.8 LSB and can end the search two codes from the best.
+     - major
+     - Offset within 6 mV with its kickback, stored on the coupling capacitors at each delivery (DR28).
+     - Own row ``comparator_offset`` at 6 mV.
+   * - DR36
+     - An hv pair kept in saturation and a sampling switch on TOP do not fit the rails, and a bench with
+       equal sources hides the kickback, which reads TOP low since TOP floats on about 0.8 pF and VOUT
+       carries about 3.3 pF.
+     - major
+     - Fixed coupling capacitors (DR28). The offset bench drives INP from a floating 0.8 pF and INN from
+       3.3 pF behind 10 kOhm.
+     - ``comparator_offset`` bench.
+   * - DR37
+     - The phase budget counted neither the divider string's substrate capacitance nor the amplifier's
+       input at FB, so a larger input pair for DR29 would cut the margin.
+     - minor
+     - DR29 is met in the load and the degeneration, with the input pair unchanged; the loop bench gave
+       55.9 deg worst (fast_hot, 1 uA, 1.5 V) against 55.2 deg before.
+     - Row ``loop_phase_margin`` at every corner.
+   * - DR38
+     - The well fault of DR31 is a dead band, not a race: the higher-of switch conducts only once TOP
+       exceeds VOUT by a PMOS threshold.
+     - major
+     - @WELLFIX@
+     - Row ``well_forward`` over the whole run, search and held-code start-up included, at every point
+       of the grid.
+   * - DR39
+     - At slow_cold, 4 MHz, 1.8 V, 10 uA the ripple of 54.2 mV repeated every half period: the incoming
+       section's steering cascode took Im about 25 ns after the old one let go, and the load alone pulled
+       VOUT down 52 mV.
+     - blocker
+     - @CASCFIX@
+     - Row ``ripple`` at slow_cold, 4 MHz, 10 uA, and ``ripple_skew`` at sf and fs.

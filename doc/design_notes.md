@@ -691,6 +691,45 @@ so this case does not arise there. A scratch copy at 12.5 ns with the well bias 
 gave 232 mV on A and 305 mV on B, against 213 and 367 mV at 0.4 um. Neither length keeps this bench under
 300 mV, and the pump runs above use 0.4 um.
 
+## The comparator could not resolve the step
+
+The first comparator was a StrongARM latch with an hv NMOS pair whose gates sat at TOP and VOUT (1.5 to
+1.8 V) and whose drains reset to the 1.2 V supply. The pair started in triode with little gain, so the
+0.5u/0.13u latch devices made the decision: block Monte Carlo runs gave an offset sigma of 166 mV at tt,
+and at slow_cold 5 of 20 samples never changed their decision between -1 V and +1 V. One LSB of
+precharge charge moves TOP by about 19 mV, so the search landed wherever the offset sent it.
+
+TOP and VOUT now reach a thin-oxide pair through 5u x 5u MIM coupling capacitors. While its own section
+delivers, TOP equals VOUT, and each pair device is diode-connected onto its coupling capacitor, so its
+threshold and the latch's imbalance are stored there. The strobe then sees only the step of TOP against
+VOUT. Two small NMOS switches hold the stored nodes at VSS outside calibration, since otherwise they
+follow TOP and VOUT below VSS when EN falls and put about 1.7 V across the auto-zero switches. The
+supply current after calibration is 0.002 to 0.06 uA.
+
+The bench `comparator_offset` bisects the input difference over ten short strobes, with INP on a
+floating 0.8 pF and INN on 3.3 pF behind 10 kOhm, so the kickback shows; it prints the worse of the
+offsets at 1.8 V and 1.5 V. Runs by `signoff sim`, 20 samples each, schematic:
+
+| Try | Corner | Offset range | Mean | Sigma | Result |
+|---|---|---|---|---|---|
+| coupling capacitors with a capacitor from each stored node to VSS | tt | -1.36 to 5.17 mV | 1.71 mV | 1.89 mV | every sample within 6 mV |
+| the same | slow_cold | -1.17 to 4.33 mV | 1.41 mV | 1.60 mV | every sample within 6 mV |
+| 1: no capacitor to VSS, idle clamps (committed) | tt | -0.29 to 5.67 mV | 2.14 mV | 1.41 mV | every sample within 6 mV |
+| 1: the same | slow_cold | -0.35 to 4.67 mV | 1.86 mV | 1.15 mV | every sample within 6 mV |
+| 1: the same | fast_hot | -2.26 to 8.08 mV | 1.77 mV | 2.45 mV | sample 2 outside |
+| 2: idle clamps lengthened to 0.3u/1u | fast_hot | -6.98 to 9.27 mV | | 3.91 mV | two samples outside |
+| 3: inverters between the latch and the hold latch | fast_hot | -2.20 to 8.08 mV | | | unchanged, so the hold latch is not the cause |
+
+Sample 2 is the worst at every corner. Much of the mean comes from the unequal source capacitances:
+with 3.3 pF on both inputs the nominal offset falls from 2.14 mV to 0.92 mV. A scratch try with the
+latch and release devices doubled broke the comparator (18 of 20 samples outside, down to -16.0 mV),
+because the latch could no longer decide before ZERO rose. Trimming the capacitance at one stored node
+moves the offset by about 0.2 mV per fF, so cancelling the kickback would take about 10 fF of deliberate
+imbalance, which was not used. The row stays open at fast_hot, and mean plus 3 sigma is 6.4 mV at tt and
+9.1 mV at fast_hot, over the 6 mV of the architecture's budget. The comparator's kit cells (nor2b, and3,
+nor2) have floating stack nodes that reach 107 to 122 % of VDD in the offset bench, the mechanism of the
+open thin-oxide stress row.
+
 ## Rows still open
 
 Each row below misses its limit in the CI run of commit ddfdbda, which set trtol 3 (schematic blocks
