@@ -61,8 +61,11 @@ xdecap_r VDD vdd_decap VSS rppd w=60u l=1u
 xdecap VSS vdd_decap VSS VSS sg13_lv_nmos w=1600u l=2u ng=160 as=272p ad=272p ps=3.5m pd=3.5m
 
 * Comparators, TOP against VOUT
-xcmp_a VDD VSS strobe_en xfera stra topa VOUT cmpa comparator
-xcmp_b VDD VSS strobe_en xferb strb topb VOUT cmpb comparator
+* Enable them through the preset as well, since the preset ends on their decisions after a held-code
+* enable too, when the search does not run
+xcmp_en cmp_en strobe_en preset VDD VSS sg13g2_or2_1
+xcmp_a VDD VSS cmp_en xfera stra topa VOUT cmpa comparator
+xcmp_b VDD VSS cmp_en xferb strb topb VOUT cmpb comparator
 xinv_ca cmpa_n cmpa VDD VSS sg13g2_inv_1
 xinv_cb cmpb_n cmpb VDD VSS sg13g2_inv_1
 

@@ -229,7 +229,10 @@ of the work that will cover it and stands on the pending list until then.
      - blocker
      - TOP and VOUT reach a thin-oxide pair through fixed MIM coupling capacitors, whose low sides are
        reset inside the supply range with each pair device diode-connected while its section delivers
-       and TOP equals VOUT, so the offset is stored there. @CMPFIG@
+       and TOP equals VOUT, so the offset is stored there. The comparators are enabled through the preset
+       as well, since it ends on their decisions after a held-code enable too. In block Monte Carlo runs
+       every sample lies within 6 mV at tt and slow_cold, and one of 20 at fast_hot reads 8.08 mV (design
+       notes, the comparator could not resolve the step); open at fast_hot.
      - Own row ``comparator_offset`` (``comparator_offset.offset_mv``, 20 samples at each corner, every
        sample within 6 mV); the locked rows ``ripple_mismatch`` and ``output_accuracy_mismatch``.
    * - DR29
@@ -304,7 +307,12 @@ of the work that will cover it and stands on the pending list until then.
      - The well fault of DR31 is a dead band, not a race: the higher-of switch conducts only once TOP
        exceeds VOUT by a PMOS threshold.
      - major
-     - @WELLFIX@
+     - An hv PMOS from the SW1 gate to the well, gated by the SW1 driver's other bootstrap plate, ties
+       the well to about 2 VDD from the fall of RECH through the hand-over. The higher-of switch drives a
+       floor node that reaches the well through two series links, one of which is off whenever the
+       drivers run, so the floor holds the well only at EN low and before the first edges. Drawn in the
+       layout script; each section extracts as 26 MOSFETs (design notes, cascode hand-over and well
+       bias).
      - Row ``well_forward`` over the whole run, search and held-code start-up included, at every point
        of the grid.
    * - DR39
@@ -312,5 +320,8 @@ of the work that will cover it and stands on the pending list until then.
        section's steering cascode took Im about 25 ns after the old one let go, and the load alone pulled
        VOUT down 52 mV.
      - blocker
-     - @CASCFIX@
+     - The pull-down of each cascode gate driver is 12 um instead of 4 um, in the schematic and the
+       layout script, so the incoming cascode takes Im within about 2.5 ns of the incoming XFER edge at
+       slow_cold, checked on the MID and BOT waveforms of a pump run (design notes, cascode hand-over and
+       well bias).
      - Row ``ripple`` at slow_cold, 4 MHz, 10 uA, and ``ripple_skew`` at sf and fs.

@@ -100,7 +100,7 @@ pump at ff, 1.08 V, 85 C, outside CI (configuration `sweeps/crossings.toml`).
 | `circuit/` | one SPICE subcircuit per block, and `doubler.spice`, the analog top |
 | `layout/` | the Magic script that draws the flying pair (`make layout`), described in "Flying pair layout" under `doc/` |
 | `rtl/` | the calibration search and its co-simulation wrapper |
-| `benches/` | ngspice decks: pump, reduction, loop, bias_startup, en_toggle, sequence, coupling, and the block bench stage |
+| `benches/` | ngspice decks: pump, reduction, loop, bias_startup, amp_offset, en_toggle, sequence, comparator_offset, coupling, and the block bench stage |
 | `scripts/` | `lv_stress.py`, the thin-oxide stress measurement of the enable-toggle bench; `layout_rules.py`, the latch-up tie and wide-metal spacing rules on a GDS; `layout_png.py`, the layout picture |
 | `tests/` | pytest tests of the scripts, the Icarus testbench of the search, and the planted faults under `tests/faults/` |
 | `signoff/` | the locked limits, the configurations (`doubler.toml`, `flying_pair.toml` for the drawn core, `skew.toml` for the skewed process corners, `least_need.toml` for slow devices at the highest supply and temperature) and the pending list |

@@ -730,6 +730,28 @@ imbalance, which was not used. The row stays open at fast_hot, and mean plus 3 s
 nor2) have floating stack nodes that reach 107 to 122 % of VDD in the offset bench, the mechanism of the
 open thin-oxide stress row.
 
+## The held-code preset ran to its limit
+
+The first pump run with the auto-zeroed comparators (tt, 2 MHz, 1.8 V, 10 uA, `signoff sim`, schematic
+blocks with the extracted flying pair) searched as before (code 19, 37.95 periods, ripple 18.8 mV), but
+after the held-code enable VOUT sat near 1.24 V for eight periods and never reached the 2 % band
+(settle figure 105.5 us, peak 1.761 V). The preset ends on both comparators seeing VOUT above VDD, and
+the comparators were enabled by STROBE_EN alone, which the search logic raises only while it searches.
+With a held code their clamps held the stored nodes at VSS, no decision came, and the preset ran to its
+eight-period limit. An or2 cell now enables them while STROBE_EN or PRESET is high. The same run then
+gave 3.28 us to the band and a peak of 0.30 %; slow_cold, 2 MHz, 1.5 V, 10 uA gave 4.99 us, and
+fast_hot, 2 MHz, 1.8 V, 1 uA 1.84 us with a peak of 1.95 %, where the CI run of commit ddfdbda had 3.71 %.
+
+## The comparator's zero includes the SW4 drop
+
+A pump run at slow_cold, 4 MHz, 1.8 V, 10 uA with the auto-zeroed comparators (before the preset fix,
+which does not touch the search or the window) ended at code 33 with 24.1 mV of ripple, where the same
+circuit with the earlier comparator ended at code 31 with 13.2 mV. The comparator stores its zero while
+its section delivers, when TOP sits above VOUT by the drop of Im across SW4, so it then calls a TOP that
+is higher by that drop equal to VOUT. This was read from the circuit and the two codes, and not yet
+separated from the kickback term by a run. Storing the zero with no current in SW4, or a wider SW4,
+would remove it.
+
 ## Rows still open
 
 Each row below misses its limit in the CI run of commit ddfdbda, which set trtol 3 (schematic blocks
