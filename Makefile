@@ -56,19 +56,24 @@ test: all
 	$(PYTHON) -m pytest -q tests
 
 # Run what CI runs
-# The flying pair's configuration, the skewed-process one (its two runs one after the other on one core)
-# and the least-need one run beside the main configuration, each printing its log when it ends. Every
-# configuration runs even when another fails, and any failure sets the exit status.
+# The main configuration takes all cores but one. The flying pair's configuration, the skewed-process one
+# and the least-need one run one after the other on the last core, so that no more simulations run than
+# there are cores and each run's analysis time is close to its CPU time; their logs follow the main one.
+# Every configuration runs even when another fails, and any failure sets the exit status.
+CORES ?= $(shell nproc)
+MAIN_JOBS := $(shell n=$(CORES); [ $$n -gt 1 ] && echo $$((n - 1)) || echo 1)
+
 check: test
 	$(PYTHON) scripts/layout_rules.py build/layout/flying_pair.gds
 	status=0; \
-	signoff run signoff/flying_pair.toml > build/flying_pair.log 2>&1 & pair=$$!; \
-	signoff run -j 1 signoff/skew.toml > build/skew.log 2>&1 & skew=$$!; \
-	signoff run -j 1 signoff/least_need.toml > build/least_need.log 2>&1 & least=$$!; \
-	signoff run $(CONFIG) || status=$$?; \
-	wait $$pair || status=$$?; cat build/flying_pair.log; \
-	wait $$skew || status=$$?; cat build/skew.log; \
-	wait $$least || status=$$?; cat build/least_need.log; exit $$status
+	( s=0; \
+	  signoff run -j 1 signoff/flying_pair.toml > build/flying_pair.log 2>&1 || s=1; \
+	  signoff run -j 1 signoff/skew.toml > build/skew.log 2>&1 || s=1; \
+	  signoff run -j 1 signoff/least_need.toml > build/least_need.log 2>&1 || s=1; \
+	  exit $$s ) & side=$$!; \
+	signoff run -j $(MAIN_JOBS) $(CONFIG) || status=$$?; \
+	wait $$side || status=$$?; \
+	cat build/flying_pair.log build/skew.log build/least_need.log; exit $$status
 
 clean:
 	rm -rf build

@@ -47,21 +47,25 @@ rci2 ci2 0 1k
 rci1 ci1 0 1k
 rci0 ci0 0 1k
 
-* Time-step guide, connected to nothing but its load
-* Its corners every 0.2 ns from 2 to 8 ns after each CLK edge restart the time step where the trigger
-* RC of the clock generator crosses its inverter. Without them runs at slow_cold stopped there with
-* "timestep too small".
-vguide guide_s 0 pwl(0 0 {tper/2} 0 {tper/2+2n} 0 {tper/2+2.2n} 0 {tper/2+2.4n} 0 {tper/2+2.6n} 0
-+ {tper/2+2.8n} 0 {tper/2+3n} 0 {tper/2+3.2n} 0 {tper/2+3.4n} 0 {tper/2+3.6n} 0 {tper/2+3.8n} 0 {tper/2+4n} 0
-+ {tper/2+4.2n} 0 {tper/2+4.4n} 0 {tper/2+4.6n} 0 {tper/2+4.8n} 0 {tper/2+5n} 0 {tper/2+5.2n} 0
-+ {tper/2+5.4n} 0 {tper/2+5.6n} 0 {tper/2+5.8n} 0 {tper/2+6n} 0 {tper/2+6.2n} 0 {tper/2+6.4n} 0
-+ {tper/2+6.6n} 0 {tper/2+6.8n} 0 {tper/2+7n} 0 {tper/2+7.2n} 0 {tper/2+7.4n} 0 {tper/2+7.6n} 0
-+ {tper/2+7.8n} 0 {tper/2+8n} 0 {tper} 0 {tper+2n} 0 {tper+2.2n} 0 {tper+2.4n} 0 {tper+2.6n} 0 {tper+2.8n} 0
-+ {tper+3n} 0 {tper+3.2n} 0 {tper+3.4n} 0 {tper+3.6n} 0 {tper+3.8n} 0 {tper+4n} 0 {tper+4.2n} 0 {tper+4.4n} 0
-+ {tper+4.6n} 0 {tper+4.8n} 0 {tper+5n} 0 {tper+5.2n} 0 {tper+5.4n} 0 {tper+5.6n} 0 {tper+5.8n} 0 {tper+6n} 0
-+ {tper+6.2n} 0 {tper+6.4n} 0 {tper+6.6n} 0 {tper+6.8n} 0 {tper+7n} 0 {tper+7.2n} 0 {tper+7.4n} 0
-+ {tper+7.6n} 0 {tper+7.8n} 0 {tper+8n} 0 {1.5*tper} 0) r={tper/2}
-rguide guide_s 0 1k
+* Time-step guide, connected to nothing but its capacitors
+* Each CLK edge and each EN edge opens a window (49 ns and 399 ns, whole periods of the waves) in which two
+* sin^2 waves of 7 ns, 45 degrees apart, hold the truncation-error step near 0.31 ns and below 0.57 ns,
+* where the one-shot trips, the comparators decide and the delay stages cross their inverters. Outside the
+* windows the step may grow to the 5 ns ceiling. A ceiling of 1 to 5 ns on its own stopped runs at the
+* one-shot's trip, and PWL corners cost about four points each, so the guide is smooth and adds no
+* breakpoint. Waves of 8 ns stopped the typical run at 2 MHz, 1.8 V, 10 uA 146 ns after EN.
+.param gts=7n gw=49n gwe=399n
+.func gph() {time - floor(time/(tper/2))*(tper/2)}
+.func gwin(x) {(x > 0 && x < gwe) ? pow(sin(3.14159265*x/gts),2) : 0}
+.func gwin2(x) {(x > 0 && x < gwe) ? pow(sin(3.14159265*x/gts + 0.785398)*sin(3.14159265*x/gwe),2) : 0}
+bguide1 guide1 0 v = { gph() < gw ? pow(sin(3.14159265*gph()/gts),2) : 0 }
+bguide2 guide2 0 v = { gph() < gw ? pow(sin(3.14159265*gph()/gts + 0.785398)*sin(3.14159265*gph()/gw),2) : 0 }
+bguide3 guide3 0 v = { gwin(time - t_en) + gwin(time - t_off) + gwin(time - t_en2) }
+bguide4 guide4 0 v = { gwin2(time - t_en) + gwin2(time - t_off) + gwin2(time - t_en2) }
+cguide1 guide1 0 1p
+cguide2 guide2 0 1p
+cguide3 guide3 0 1p
+cguide4 guide4 0 1p
 
 * Resistive load and the input that DONE drives
 rload vout 0 {target/iload}

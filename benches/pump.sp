@@ -36,13 +36,14 @@
 
 .control
 save v(vout) v(xdut.topa) v(xdut.topb) v(xdut.bota) v(xdut.botb) v(xdut.xpair.wella) v(xdut.xpair.wellb) v(xdut.vcasc) v(xdut.ctrl) v(xdut.vbpre) v(xdut.mid) v(xdut.xfera) v(xdut.xferb) v(vdd_ip) v(done) v(xdut.code5) v(xdut.code4) v(xdut.code3) v(xdut.code2) v(xdut.code1) v(xdut.code0) i(vsup)
-* Cap the step at 0.5 ns, since a failed step over a self-timed edge (the trigger RC, the one-shot ramp)
+* Cap the step at 5 ns; the time-step guide of the pins holds it short after each CLK and EN edge, since
+* a failed step over a self-timed edge (the trigger RC, the one-shot's trip, a comparator's decision)
 * leaves its diverged iterate to every retry and stops the run
 * Set the truncation-error factor trtol to 3: the co-simulation devices make ngspice lower it from 7 to 1,
-* 3 takes about a fifth fewer Newton iterations, and 7 stopped at the one-shot's ramp; in CI, 3 stopped
-* one mismatch sample at the comparators' strobe (design notes, simulation time, fifth round)
+* 3 takes about a fifth fewer Newton iterations, and 7 stopped at the one-shot's ramp (design notes,
+* simulation time, fifth round)
 set xtrtol=3
-tran 0.5n $&t_stop 0 0.5n
+tran 0.5n $&t_stop 0 5n
 
 * Write the hand-over nodes for inspection
 write pump.raw v(vout) v(xdut.mid) v(xdut.bota) v(xdut.botb) v(xdut.topa) v(xdut.topb) v(xdut.xfera) v(xdut.xferb) v(xdut.xpair.wella) v(xdut.xpair.wellb) v(xdut.vcasc)

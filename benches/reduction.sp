@@ -33,13 +33,14 @@
 
 .control
 save v(vout) v(done)
-* Cap the step at 0.5 ns, since a failed step over a self-timed edge (the trigger RC, the one-shot ramp)
+* Cap the step at 5 ns; the time-step guide of the pins holds it short after each CLK and EN edge, since
+* a failed step over a self-timed edge (the trigger RC, the one-shot's trip, a comparator's decision)
 * leaves its diverged iterate to every retry and stops the run
 * Set the truncation-error factor trtol to 3: the co-simulation devices make ngspice lower it from 7 to 1,
-* 3 takes about a fifth fewer Newton iterations, and 7 stopped at the one-shot's ramp; in CI, 3 stopped
-* one mismatch sample at the comparators' strobe (design notes, simulation time, fifth round)
+* 3 takes about a fifth fewer Newton iterations, and 7 stopped at the one-shot's ramp (design notes,
+* simulation time, fifth round)
 set xtrtol=3
-tran 0.5n $&t_stop 0 0.5n
+tran 0.5n $&t_stop 0 5n
 
 * Find the end of the search
 let half_vdd = vdd / 2

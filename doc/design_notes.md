@@ -620,6 +620,77 @@ the next corner. A charge tolerance of 1e-13 took 18 % fewer iterations on the s
 run with it at tt, 2 MHz, 1.8 V, 10 uA stopped with "timestep too small" at 3.018 us, so it is not used. The benches take KLU with absolute tolerances of 10 uV and 100 pA, 5 % fewer seconds and
 3 % fewer iterations.
 
+## Simulation time, seventh round
+
+The circuit of this landing evaluates 528 MOSFETs in a whole-circuit run (clock generator 166, two
+comparators of 45, extracted flying pair 52, error amplifier 32). The 10-period deck of the sixth round
+(tt, 4 MHz, 1.8 V, 10 uA, schematic blocks with the extracted flying pair, KLU, trtol 3, 0.5 ns ceiling,
+`rusage all`) took 59,855 Newton iterations, 15,481 accepted and 3,244 rejected points and 124.6 s alone on
+the machine, 2.1 ms an iteration, 88 % of it in the device load. Each change below was run on a copy of
+that deck by `signoff sim`; the 2 MHz decks (1.8 V, 10 uA) ran eight at a time, so their iterations,
+not their seconds, compare the changes:
+
+| Deck | Change | Newton iterations | Accepted / rejected points | Result |
+|---|---|---|---|---|
+| tt, 4 MHz | none | 59,855 | 15,481 / 3,244 | finished |
+| tt, 4 MHz | 1 ns ceiling | | | stopped at 2.017 us |
+| tt, 4 MHz | 2 ns ceiling | | | stopped at 1.766 us |
+| tt, 4 MHz | 5 ns ceiling | 53,168 (-11 %) | 11,588 / 3,313 | finished |
+| tt, 4 MHz | trtol 5 | 53,820 (-10 %) | 14,007 / 2,528 | finished |
+| fast_hot, 2 MHz | none | 67,733 | 20,233 / 3,160 | finished |
+| fast_hot, 2 MHz | 5 ns ceiling | 51,453 (-24 %) | 11,627 / 3,160 | finished |
+| fast_hot, 2 MHz | trtol 5 | 62,284 (-8 %) | 18,860 / 2,500 | finished |
+| fast_hot, 2 MHz | trtol 5 and 5 ns ceiling | 46,250 (-32 %) | 10,260 / 2,546 | finished |
+| slow_cold, 2 MHz | none | 71,782 | 20,044 / 3,333 | finished |
+| slow_cold, 2 MHz | 5 ns ceiling | | | stopped at 2.772 us |
+| slow_cold, 2 MHz | trtol 5 | 64,930 (-10 %) | 18,587 / 2,529 | finished |
+| slow_cold, 2 MHz | trtol 5 and 5 ns ceiling | | | stopped at 2.522 us |
+
+A whole run at tt, 2 MHz, 1.8 V, 10 uA with reltol 1e-3 in place of 3e-4 stopped with "timestep too
+small" at 11.5 us. The slow_cold deck with the 5 ns ceiling was rerun by hand with every node saved: it
+stops at the same 2.772 us, 22 ns after a CLK edge, where THRESHOLD of the one-shot falls from 0.86 V to
+0.37 V and ENDED rises to 0.44 V within the last 3 ns, after steps of 0.7 to 1.1 ns and then three of
+0.18 to 0.37 ns. It is the one-shot's trip, the stop site of the earlier rounds. So the quiet part of the
+half period holds a quarter of the iterations at 2 MHz, but a ceiling that frees it lets the step grow
+into the trip at slow_cold, and no setting was found that removes the 0.5 ns ceiling. Trtol 5 alone takes
+about a tenth off; it was not run whole, and since one stopped run loses every row that rests on it, the
+benches keep trtol 3.
+
+A CI run of commit ca95e0a (`.ci/run` on a clean clone, 0.5 ns ceiling) was stopped by hand after 53
+minutes, once it was clear that it would pass 120 minutes: its pump runs took 1,529 to 1,677 s of analysis
+each (404,000 to 435,000 Newton iterations), and two of its twelve finished runs had stopped with
+"timestep too small", tt, 2 MHz, 1.5 V, 1 uA at 17.010 us and the skewed-process run at fs at 25.452 us,
+152 ns after the held-code enable. Both decks were rerun by hand with every node saved from shortly
+before: the first stops while comparator B's latch regenerates after its strobe, the second while
+comparator A's hold latch (two kit nor2 cells) flips and its output inverter crosses the co-simulation
+threshold. At each stop every kit resistor warns that its voltage exceeds its model's limit, so one Newton
+step has diverged across the whole circuit, and each shorter retry starts from that point. The earlier
+comparator stopped one CI run in 42 (fifth round); the auto-zeroed one with its hold latch stopped two in
+twelve.
+
+The analysis time that ngspice prints is the run's elapsed time, not its CPU time: one of those runs,
+watched with `ps`, printed 1,529 s against 1,156 s of CPU time, since the CI ran ten to eleven
+simulations on the 8 cores (the main configuration on all eight, and the skewed-process, least-need and
+flying-pair configurations beside it). The CPU-minutes of earlier CI runs are therefore elapsed
+minutes, about a third above the CPU time.
+
+Three changes follow, none of which drops what a bench covers:
+
+- A smooth time-step guide in the bench pins replaces the 0.5 ns ceiling and the PWL guide corners: in a
+  window of 48 ns after each CLK edge and 400 ns after each EN edge, two sin^2 waves of 8 ns on 1 pF
+  hold the truncation-error step near 0.35 ns and below 0.65 ns (measured on a deck of the guide
+  alone); outside them the step may grow to 5 ns. It adds no breakpoint. On the 10-period decks at
+  2 MHz (`signoff sim`) it took 60,792 iterations at slow_cold against 71,782 and 58,521 at fast_hot
+  against 67,733, and whole pump runs took 332,000 iterations at 2 MHz against 404,000 to 411,000 and
+  388,000 to 402,000 at 4 MHz against 422,000 to 435,000.
+- Each whole-circuit bench checks that its run reached the end. A run that stopped prints its analysis
+  time, and the circuit is read anew (`reset`) and run again with the 0.5 ns ceiling, then, should that
+  stop too, with trtol 1 as well. Its log says so. The figures come from the run that reached the end.
+- `make check` runs the main configuration on all cores but one, and the flying-pair, skewed-process
+  and least-need configurations one after the other on the last, so that no more simulations run than
+  cores and each run's printed analysis time is close to its CPU time.
+
+
 ## The amplifier's offset filled the accuracy limit
 
 A block Monte Carlo run of the error amplifier at tt had given a sigma of 7.1 mV at FB (1.18 % of
