@@ -215,10 +215,11 @@ of the work that will cover it and stands on the pending list until then.
    * - DR27
      - At sf, 1.2 V, 27 C (2 MHz, 1.8 V, 10 uA) the search ended at code 7 with 30.7 mV of ripple.
      - blocker
-     - Run at sf and fs in a configuration of their own. In CI the sf run gives 31.8 mV at code 17 and
-       the fs run 14.8 mV at code 19. Traced by hand, not mended: with slow NMOS the new section's
-       cascode gate takes about 18 ns to reach VCASC, so at the hand-over neither cascode carries Im
-       for several ns and MID rises by 110 mV (design notes, ripple at sf and at ff, 1.08 V, 85 C); open.
+     - Run at sf and fs in a configuration of their own. With slow NMOS the new section's cascode gate
+       took about 18 ns to reach VCASC, so at the hand-over neither cascode carried Im for several ns
+       and MID rose by 110 mV (design notes, ripple at sf and at ff, 1.08 V, 85 C). The cascode gate
+       pull-down is now 12 um (DR39): in the CI run of commit 16d17cc the sf run gives 20.6 mV at code 18
+       and the fs run 17.8 mV at code 20, and the sf run's hand-over raises MID by 52 mV.
      - Rows ``ripple_skew`` and ``accuracy_skew`` of the skewed-process configuration.
    * - DR28
      - The comparator could not resolve TOP against VOUT once devices mismatch. Its hv NMOS pair had its
@@ -266,7 +267,11 @@ of the work that will cover it and stands on the pending list until then.
      - major
      - The precharge-floor run moved into a configuration that runs beside the main one, the benches
        solve with KLU at absolute tolerances of 10 uV and 100 pA, and the new block benches take seconds
-       a run. @CPUFIG@
+       a run. A smooth time-step guide after each CLK and EN edge replaced the 0.5 ns step ceiling,
+       which took about a fifth of the Newton iterations off a 2 MHz run, and ``make check`` runs no more
+       simulations than cores. The CI run of commit 16d17cc took 92 minutes of wall time and 641 minutes
+       of analysis, all 42 whole-circuit runs reaching their end (design notes, simulation time, seventh
+       round). The architecture's 240 CPU-minutes stay unmet.
      - ``.ci/run`` prints its wall time and the analysis time of each run; ``cpu_budget`` on the pending
        list.
    * - DR33
@@ -323,5 +328,9 @@ of the work that will cover it and stands on the pending list until then.
      - The pull-down of each cascode gate driver is 12 um instead of 4 um, in the schematic and the
        layout script, so the incoming cascode takes Im within about 2.5 ns of the incoming XFER edge at
        slow_cold, checked on the MID and BOT waveforms of a pump run (design notes, cascode hand-over and
-       well bias).
+       well bias). In the CI run of commit 16d17cc the slow_cold, 4 MHz runs give 7.4 to 24.0 mV. The
+       window waveforms of a ``signoff sim`` run at slow_cold, 4 MHz, 1.8 V, 10 uA (guide of 8 ns waves,
+       code 33, 23.9 mV), read by a script that is not part of the project, still show MID rising by up to
+       53 mV at a hand-over and VOUT dipping by up to 17 mV, so the incoming cascode still takes Im late
+       there; at sf MID rises by up to 52 mV and at fs by 6 mV.
      - Row ``ripple`` at slow_cold, 4 MHz, 10 uA, and ``ripple_skew`` at sf and fs.

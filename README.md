@@ -32,44 +32,50 @@ the load when the reference ramp begins.
 ## Results
 
 Only `SIGNOFF PASS` from `signoff run` signs the design off; the table shows where the design stands.
-"CI run" is `.ci/run` on a clean clone of commit ddfdbda (the landing that set trtol 3 in the
-whole-circuit benches), whose table is `build/signoff/doubler/spec/table.md`; the later commits of that
-landing changed only documents, comments, the reasons of the pending list and the run limits. The whole-circuit rows simulate the schematic
-blocks with the extracted flying pair, with the gear method at reltol 3e-4, trtol 3 and a step ceiling
-of 0.5 ns. One of the 42 whole-circuit runs stopped (mismatch sample 6); the design notes say where.
+"CI run" is `.ci/run` on a clean clone of commit 16d17cc, whose table is
+`build/signoff/doubler/spec/table.md`; the later commits of that landing changed the pending list, the
+documents and the corners of the two offset rows. The whole-circuit rows simulate
+the schematic blocks with the extracted flying pair, with the gear method at reltol 3e-4, trtol 3, a 5 ns
+step ceiling and the time-step guide of the bench pins. All 42 whole-circuit runs reached their end.
 
 | Figure | Limit | Result | Run |
 |---|---|---|---|
-| Output error, tt, 2 MHz, 1.8 V, 10 uA | within 3 % | -0.057 %, met | CI run, pump bench (row `function_typical`), extracted core |
-| Output error, 24 runs of the grid | within 3 % | -0.20 to 0.15 %, met | CI run, pump bench, extracted core |
-| Output error, 8 mismatch samples at slow_cold | within 3 % | -1.39 to 0.75 % in five samples, 3.96 % in sample 5; sample 6 stopped and sample 8 gave no value (unmet) | CI run, pump bench, extracted core; sample 6 rerun by hand with trtol 1 gave 0.26 % |
-| Ripple, 24 runs of the grid | at most 25 mV | 5.5 to 24.6 mV, except 51.8 and 54.2 mV at slow_cold, 4 MHz, 10 uA (unmet) | CI run, pump bench, extracted core |
-| Ripple, 8 mismatch samples at slow_cold | at most 25 mV | 15.6 to 39.1 mV in six samples (unmet; nominal run 20.9 mV) | CI run, pump bench, extracted core; sample 6 rerun by hand with trtol 1 gave 73.1 mV |
-| Start-up with the held code | at most 5 us | 1.46 to 4.95 us, except 5.01 to 5.45 us at slow_cold and not in the band at slow_cold, 2 MHz, 1.5 V, 10 uA (unmet) | CI run, pump bench, extracted core |
-| Peak after the held-code enable | at most 3 % above target | at most 2.57 %, except 3.71 % at fast_hot, 2 MHz, 1.8 V, 1 uA (unmet) | CI run, pump bench, extracted core |
-| Search time | at most 40 periods | 37.9 to 39.0 periods at tt, 2 MHz and at fast_hot; 41.4 at tt, 4 MHz and 41.0 to 43.5 at slow_cold (unmet), where the preset runs long | CI run, pump bench, extracted core |
-| Lowest BOT | own row, at least -300 mV | -24 to -309 mV; unmet at tt and slow_cold, 4 MHz | CI run, pump bench, extracted core |
-| Mirror headroom in the window | own row, at least 200 mV | 246 mV at least, met | CI run, pump bench, extracted core |
-| VCASC kick, window drift, off state | own rows, at most 30 mV, 5 mV, 20 mV | at most 11.0 mV, 0.96 mV and 1.65 mV, met | CI run, pump bench, extracted core |
-| Well forward bias of SW1 and SW4 | own row, at most 300 mV | 346 to 651 mV, unmet | CI run, pump bench, extracted core |
-| Supply current at 1.5 V, 10 uA, tt | at most 90 uA | 42.7 uA (2 MHz) and 51.5 uA (4 MHz), met | CI run, pump bench, extracted core |
-| Ripple reduction against PCEN low, tt | at least 30 % | 69.5 to 84.9 % over the four runs, met | CI run, reduction bench, extracted core |
-| Least precharge need (slow devices, 1.32 V, 85 C, 2 MHz, 1.5 V, 10 uA) | own rows, ripple at most 25 mV, code 1 to 62 | 9.4 mV, met; code 0, unmet | CI run, pump bench, extracted core |
-| Thin-oxide stress at an EN toggle | own row, 100 % of VDD | 121.2 % (fast_hot), 128.6 % (tt) and 131.4 % (slow_cold), from an and4 stack node coupled below VSS (unmet) | CI run, enable-toggle bench, extracted core |
-| Loop phase margin, worst | at least 50 deg | 55.2 deg (fast_hot, 1.5 V, 1 uA); 12 runs, 55.2 to 101.4 deg | CI run, loop bench, schematic |
+| Output error, tt, 2 MHz, 1.8 V, 10 uA | within 3 % | -0.096 %, met | CI run, pump bench (row `function_typical`), extracted core |
+| Output error, 24 runs of the grid | within 3 % | -0.27 to 0.11 %, met | CI run, pump bench, extracted core |
+| Output error, 8 mismatch samples at slow_cold | within 3 % | -0.80 to 0.50 %, met | CI run, pump bench, extracted core |
+| Ripple, 24 runs of the grid | at most 25 mV | 6.5 to 24.0 mV, met (24.0 mV at slow_cold, 4 MHz, 1.8 V, 10 uA) | CI run, pump bench, extracted core |
+| Ripple, 8 mismatch samples at slow_cold | at most 25 mV | 16.7 to 23.5 mV, met | CI run, pump bench, extracted core |
+| Start-up with the held code | at most 5 us | 1.46 to 4.96 us, except 5.03 to 5.49 us in four slow_cold runs and not in the band by 5.5 us at slow_cold, 4 MHz, 1.8 V, 10 uA (unmet) | CI run, pump bench, extracted core |
+| Peak after the held-code enable | at most 3 % above target | at most 1.95 %, met | CI run, pump bench, extracted core |
+| Search time | at most 40 periods | 37.4 to 38.0 periods, met | CI run, pump bench, extracted core |
+| Lowest BOT | own row, at least -300 mV | -30 to -248 mV, met | CI run, pump bench, extracted core |
+| Mirror headroom in the window | own row, at least 200 mV | 253 mV at least, met | CI run, pump bench, extracted core |
+| VCASC kick, window drift, off state | own rows, at most 30 mV, 5 mV, 20 mV | at most 11.9 mV, 0.61 mV and 1.83 mV, met | CI run, pump bench, extracted core |
+| Well forward bias of SW1 and SW4 | own row, at most 300 mV | 95 to 197 mV, met | CI run, pump bench, extracted core |
+| Supply current at 1.5 V, 10 uA, tt | at most 90 uA | 43.4 uA (2 MHz) and 53.0 uA (4 MHz), met | CI run, pump bench, extracted core |
+| Ripple reduction against PCEN low, tt | at least 30 % | 70.2 to 83.5 % over the four runs, met | CI run, reduction bench, extracted core |
+| Least precharge need (slow devices, 1.32 V, 85 C, 2 MHz, 1.5 V, 10 uA) | own rows, ripple at most 25 mV, code 1 to 62 | 9.6 mV, met; code 0, unmet | CI run, pump bench, extracted core |
+| Thin-oxide stress at an EN toggle | own row, 100 % of VDD | 121.2 % (fast_hot) to 138.4 % (slow_cold), from an and4 stack node coupled below VSS (unmet) | CI run, enable-toggle bench, extracted core |
+| Loop phase margin, worst | at least 50 deg | 55.7 deg (fast_hot, 1.5 V, 1 uA) in 9 of 12 runs; 3 slow_cold runs find no operating point (open) | CI run, loop bench, schematic |
 | Bias start-up, worst | at most 1 us | 0.55 us (slow_cold) | CI run, bias_startup bench, schematic |
 | One-shot pulse at code 63 and code 0 | own rows, at most 35 ns and 2.5 ns | 23.0 to 31.8 ns and 1.33 to 1.65 ns, met | CI run, sequence bench, schematic |
-| A to B coupling of the drawn flying pair | at most 10 fF | 0 fF at every corner; BOT 392 to 395 fF and TOP 261 to 265 fF against 400 fF | CI run, flying pair configuration, extracted |
-| Ripple at sf and fs, 2 MHz, 1.8 V, 10 uA | own row, at most 25 mV | 31.8 mV at sf (unmet) and 14.8 mV at fs; output error -0.067 and -0.052 % | CI run, skewed-process configuration, extracted core |
-| Crossings of the ranges (blocks, and the pump at ff, 1.08 V, 85 C) | as the rows | every block row met; pump ripple 36.9 mV at ff, 1.08 V, 85 C (unmet) | `make crossings`, outside CI: schematic blocks, and in the pump run schematic blocks with the extracted core (see "Crossings of the operating ranges") |
+| Amplifier offset at FB, 20 samples, 1 and 10 uA | own row, within 5 mV | -4.34 to 4.52 mV over tt, slow_cold and fast_hot, met | `signoff sim` of the committed row, schematic (the CI run ran it at tt only: -3.60 to 3.98 mV) |
+| Comparator offset, 20 samples | own row, within 6 mV | -0.29 to 5.73 mV at tt and -0.35 to 4.70 mV at slow_cold, met; 8.08 mV in one sample at fast_hot (unmet) | `signoff sim` of the committed row, schematic (the CI run ran it at tt only) |
+| A to B coupling of the drawn flying pair | at most 10 fF | 0 fF at every corner; BOT 392 to 394 fF and TOP 255 to 261 fF against 400 fF | CI run, flying pair configuration, extracted |
+| Ripple at sf and fs, 2 MHz, 1.8 V, 10 uA | own row, at most 25 mV | 20.6 mV at sf and 17.8 mV at fs, met; output error -0.092 and -0.097 % | CI run, skewed-process configuration, extracted core |
+| Crossings of the ranges (blocks, and the pump at ff, 1.08 V, 85 C) | as the rows | every block row met in the last run; pump ripple 52.8 mV at ff, 1.08 V, 85 C (unmet) before the held-code preset fix and the time-step guide | `make crossings`, outside CI: schematic blocks, and in the pump run schematic blocks with the extracted core (see "Crossings of the operating ranges") |
 | Calibration search, Icarus | within 1 LSB in 42 periods | 0 failures | CI run, `tests/cal_search_tb.sv`, RTL |
 
-The CI run gave SIGNOFF OPEN for the doubler and the skewed-process configuration and SIGNOFF PASS for
-the flying pair, in 104 minutes of wall time on 8 cores and 761 CPU-minutes of simulation. A whole pump
-run cost 13.9 to 20.6 s of one thread per switching period, against the budget of 3 s at tt and 4.5 s
-elsewhere, so `cpu_budget` stays open. `signoff/pending` lists every open row and every part not built
-yet, with its reason; the design notes (rows still open) give the attempts on each, and the design
-review lists the review cases with the run that covers each.
+The CI run gave SIGNOFF OPEN for the least-need configuration and SIGNOFF PASS for the flying pair and
+the skewed-process configuration, in 92 minutes of wall time on 8 cores and 641 minutes of analysis. The
+main configuration ended SIGNOFF FAIL there, on the loop bench's three runs without an operating point
+and on the comparator offset row, met at tt, whose pending row named only its fast_hot miss; the loop
+row is now on the pending list and the offset rows run at all three corners. A whole pump run cost 13.3
+to 16.0 s of one thread per switching period, against the budget of 3 s at tt and 4.5 s elsewhere, so
+`cpu_budget` stays open. ngspice prints each run's elapsed time as its analysis time, so CI runs no more
+simulations than cores. `signoff/pending` lists every open row and every part not built yet, with its
+reason; the design notes (rows still open) give the attempts on each, and the design review lists the
+review cases with the run that covers each.
 
 ## Set-up and use
 
@@ -86,11 +92,12 @@ make sim      # build the search logic and the layout, run the pump bench at the
 make check    # what CI runs: the tests, the layout rules, then signoff run on every configuration
 ```
 
-`make sim` runs one condition of the pump bench to the end (20.9 minutes of one thread at the typical
-corner, 2 MHz, 1.8 V, 10 uA in the CI run of commit ddfdbda); choose it with `CORNER`, `FCLK`, `TARGET` and `ILOAD`, for example
-`make sim CORNER=slow_cold FCLK=4e6`. `make check` runs 40 whole-circuit runs of the main
-configuration and two of the skewed-process one; on 8 cores the CI run of commit ddfdbda took 104
-minutes. `make crossings` runs the block benches at the crossings of the specification's ranges, and the
+`make sim` runs one condition of the pump bench to the end (14.6 minutes of one thread at the typical
+corner, 2 MHz, 1.8 V, 10 uA in the CI run of commit 16d17cc); choose it with `CORNER`, `FCLK`, `TARGET` and `ILOAD`, for example
+`make sim CORNER=slow_cold FCLK=4e6`. `make check` runs 39 whole-circuit runs of the main
+configuration on all cores but one, and the flying pair's, the skewed-process and the least-need
+configurations one after the other on the last (three more whole-circuit runs); on 8 cores the CI run of
+commit 16d17cc took 92 minutes of wall time and 641 minutes of analysis (`CORES=N` sets the count). `make crossings` runs the block benches at the crossings of the specification's ranges, and the
 pump at ff, 1.08 V, 85 C, outside CI (configuration `sweeps/crossings.toml`).
 
 ## Layout of the repository

@@ -674,22 +674,37 @@ simulations on the 8 cores (the main configuration on all eight, and the skewed-
 flying-pair configurations beside it). The CPU-minutes of earlier CI runs are therefore elapsed
 minutes, about a third above the CPU time.
 
-Three changes follow, none of which drops what a bench covers:
+Two changes follow, neither of which drops what a bench covers:
 
 - A smooth time-step guide in the bench pins replaces the 0.5 ns ceiling and the PWL guide corners: in a
-  window of 48 ns after each CLK edge and 400 ns after each EN edge, two sin^2 waves of 8 ns on 1 pF
-  hold the truncation-error step near 0.35 ns and below 0.65 ns (measured on a deck of the guide
-  alone); outside them the step may grow to 5 ns. It adds no breakpoint. On the 10-period decks at
-  2 MHz (`signoff sim`) it took 60,792 iterations at slow_cold against 71,782 and 58,521 at fast_hot
-  against 67,733, and whole pump runs took 332,000 iterations at 2 MHz against 404,000 to 411,000 and
-  388,000 to 402,000 at 4 MHz against 422,000 to 435,000.
-- Each whole-circuit bench checks that its run reached the end. A run that stopped prints its analysis
-  time, and the circuit is read anew (`reset`) and run again with the 0.5 ns ceiling, then, should that
-  stop too, with trtol 1 as well. Its log says so. The figures come from the run that reached the end.
+  window of 49 ns after each CLK edge and 399 ns after each EN edge, two sin^2 waves of 7 ns on 1 pF
+  hold the truncation-error step near 0.31 ns and below 0.57 ns (measured on a deck of the guide alone);
+  outside them the step may grow to 5 ns. It adds no breakpoint. With waves of 8 ns (steps near 0.35 ns,
+  below 0.65 ns), the 10-period decks at 2 MHz took 60,792 iterations at slow_cold against 71,782 and
+  58,521 at fast_hot against 67,733, and about two dozen whole runs by `signoff sim` took about 332,000 iterations at
+  2 MHz against 404,000 to 411,000 in the CI run above, and 388,000 to 405,000 at 4 MHz against 422,000
+  to 435,000. One of them stopped: the typical run at 2 MHz, 1.8 V, 10 uA, 146 ns after EN, where
+  comparator A's hold latch flipped; its reduction run stopped at the same instant. Copies of that run cut to
+  1.5 us went past that point with waves of 6, 7 and 9 ns; the benches take 7 ns.
 - `make check` runs the main configuration on all cores but one, and the flying-pair, skewed-process
   and least-need configurations one after the other on the last, so that no more simulations run than
   cores and each run's printed analysis time is close to its CPU time.
 
+The CI run of commit 16d17cc (`.ci/run` on a clean clone, seven runs of the main configuration and one
+of the others at a time on the 8 cores) ran all 42 whole-circuit runs to the end, with no stop. The pump
+runs took 834 to 1,156 s of analysis each (331,000 to 419,000 Newton iterations; 13.3 to 16.0 s of one
+thread per period), the reduction runs 681 to 835 s, and every run together 641 minutes of analysis; the
+whole CI took 92 minutes of wall time. That is under 650 minutes, but over the architecture's 240
+CPU-minutes and its 3 s a period, so `cpu_budget` stays open.
+
+Two ways of rerunning a stopped run were tried and dropped. Reading the circuit anew in the same process
+(`reset`) and running it again gave a run that never searched: the co-simulation does not start a second
+time in one process, so DONE never rose (tt, 2 MHz, 1.8 V, 10 uA: settle figure 5.5 us, peak 4.0 %, no
+code). Running a copy of the deck in a new process from the stopped deck (`shell ngspice`) reached the
+end and printed every figure, but signoff voids a run whose log holds a stopped analysis, which is
+right, since the stop is a simulator error. Each stop therefore still costs the rows of its run, and the
+comparators' decisions, where the stops of this round sit, are the place to make the circuit simulate
+better.
 
 ## The amplifier's offset filled the accuracy limit
 
@@ -823,29 +838,70 @@ is higher by that drop equal to VOUT. This was read from the circuit and the two
 separated from the kickback term by a run. Storing the zero with no current in SW4, or a wider SW4,
 would remove it.
 
+## Loop bench operating point at slow_cold
+
+In the CI run of commit 16d17cc, 3 of the 12 loop runs gave no phase margin: at slow_cold, 1.8 V, 1 uA and
+at both targets at 10 uA, gmin stepping and source stepping failed, and ngspice's transient fallback
+ended with VOUT at 0.02 to 0.39 V. That fallback cannot reach the bench's DC state, since the 1 MH
+inductor that gives the delivering flying capacitor its DC path keeps its current through the ramp, so
+the AC run then found no unity-gain crossing. The CI run of commit ddfdbda had all 12 runs (55.2 to
+101.4 deg); since then the amplifier has its degenerated load and the flying pair its well bias and
+cascode drivers, and the nine runs that converge give 55.7 to 91.9 deg. Three changes to the bench's
+operating point were run at slow_cold by `signoff sim` and none reached the regulated state: 1,000
+iterations a gmin step in place of 400 (the 1.5 V, 1 uA run converged as before, the other three did
+not), 40 and 100 gmin and source steps (none converged), and a nodeset of VOUT at the target and FB at
+VREF, with and without the wells at 2 VDD (none converged; the 10 uA runs still ended near 0.02 V). The
+row stays open; a DC path for the flying capacitor that the operating point can ramp, in place of the
+inductor, is the next thing to try.
+
+## The offset rows ran at the typical corner only
+
+In the CI run of commit 16d17cc the rows `amp_offset` and `comparator_offset` ran only at tt, since a row
+with samples runs at the typical corner unless it lists its corners, so the comparator's pending row,
+which named its miss at fast_hot, had nothing failing under it and signoff failed the configuration on
+it. Both rows now list tt, slow_cold and fast_hot. `signoff sim` of the two benches at the three corners
+(20 samples each) gives -4.34 to 4.52 mV for the amplifier, every sample within 5 mV, and -2.17 to 8.08
+mV for the comparator, sample 2 at fast_hot outside 6 mV, as in the runs recorded above.
+
+## Mismatch samples at slow_cold
+
+The CI run of commit 16d17cc ran the locked mismatch rows, 8 samples of the whole circuit at slow_cold,
+2 MHz, 1.8 V, 10 uA (schematic blocks with the extracted flying pair, kit mismatch models, fixed seeds).
+Every sample ends the search within 38 periods and meets both rows:
+
+| Sample | Code | Ripple | Output error | Held-code settling |
+|---|---|---|---|---|
+| nominal | 31 | 20.39 mV | -0.21 % | 5.03 us |
+| 1 | 32 | 23.47 mV | -0.35 % | not in the band by 5.5 us |
+| 2 | 32 | 16.69 mV | 0.34 % | 4.76 us |
+| 3 | 25 | 18.33 mV | 0.02 % | 4.78 us |
+| 4 | 31 | 21.49 mV | -0.59 % | not in the band by 5.5 us |
+| 5 | 25 | 17.32 mV | 0.50 % | 4.55 us |
+| 6 | 32 | 21.73 mV | 0.14 % | 5.01 us |
+| 7 | 29 | 17.66 mV | -0.62 % | 5.50 us |
+| 8 | 33 | 19.40 mV | -0.80 % | not in the band by 5.5 us |
+
+In the CI run of commit ddfdbda, with the earlier comparator, the same samples gave 15.6 to 39.1 mV in
+six, about 71 and 73 mV in the two others (one from a hand rerun), and up to 3.96 % of error. The codes now fall within 8 codes of one another, and no sample misses at a usual
+code, so no waveform was needed to part the hand-over from other causes. Held-code settling, a row of
+its own at the nominal corners, misses in four samples (`startup_time`).
+
 ## Rows still open
 
-Each row below misses its limit in the CI run of commit ddfdbda, which set trtol 3 (schematic blocks
-with the extracted flying pair), or in the run named beside it; `signoff/pending` holds the same rows. The
-attempts are those recorded in the sections above; a row with fewer than three attempts is open work, not
-a row shown to be out of reach.
+Each row below misses its limit in the CI run of commit 16d17cc (schematic blocks with the extracted
+flying pair, time-step guide, trtol 3), or in the run named beside it; `signoff/pending` holds the same
+rows. The attempts are those recorded in the sections above; a row with fewer than three attempts is open
+work, not a row shown to be out of reach. Rows that the CI run of commit ddfdbda had open and that this
+one meets: `ripple` (6.5 to 24.0 mV), `ripple_mismatch` (16.7 to 23.5 mV), `output_accuracy_mismatch`
+(-0.80 to 0.50 %), `search_time` (37.4 to 38.0 periods), `startup_peak` (at most 1.95 %), `bot_min`
+(-30 to -248 mV), `well_forward` (95 to 197 mV) and `ripple_skew` (20.6 mV at sf, 17.8 mV at fs).
 
 | Row | Best figure against the limit | Attempts recorded | Cause as far as traced |
 |---|---|---|---|
-| `cpu_budget` | 13.9 to 20.6 s a period against 3 and 4.5 s; 761 CPU-minutes of analysis and 104 minutes of wall time for the whole CI | five rounds (simulation time, rounds one to five) | event bursts after each CLK edge in a circuit of 468 MOSFETs, each evaluated at every Newton iteration |
-| `ripple` | 54.2 and 51.8 mV at slow_cold, 4 MHz, 10 uA against 25 mV; 5.5 to 24.6 mV in the other 22 runs | one: the make-before-break hand-over (ripple at the slow corner) | the window opens 40 periods plus 2 us after EN, which at slow_cold and 4 MHz is only about 1.5 us after the search ends; the architecture counts the 2 us from done |
-| `ripple_mismatch` | 15.6 to 39.1 mV in six samples; sample 6 stopped, sample 8 gave no value (71.3 mV in its window) | none beyond the hand-over | not traced |
-| `output_accuracy_mismatch` | 3.96 % in sample 5 against 3 %; -1.39 to 0.75 % in five more | none | not traced |
-| `startup_time` | 5.01 to 5.45 us at slow_cold against 5 us, and not in the band at 2 MHz, 1.5 V, 10 uA | five versions of the hand-over (start-up from a closed loop) | at slow_cold, 4 MHz, 1 uA the preset ran to its eight-period limit (start-up from a closed loop); the rest is not traced |
-| `startup_peak` | 3.71 % at fast_hot, 2 MHz, 1.8 V, 1 uA against 3 % | the same five versions | not traced; at 1 uA the pump cannot sink an overshoot (design review, DR22) |
-| `search_time` | 41.0 to 43.5 periods at slow_cold and 41.4 at tt, 4 MHz, against 40 | one: the preset ends on readiness | at slow_cold and at tt, 4 MHz the comparators see VOUT above VDD late, so the preset runs up to eight periods |
-| `bot_min` | -303 to -309 mV at 4 MHz at tt and slow_cold against -300 mV | the same five versions of the hand-over | not traced since the closed-loop start-up |
-| `well_forward` | 346 to 651 mV against 300 mV | none | the well switch follows TOP only a PMOS threshold above VOUT |
-| `lv_stress` | 121.2 to 131.4 % of VDD against 100 % | two: the one-shot without a flip-flop, and the run flip-flops moved into the search logic | a floating stack node of the and4 for PRE_B coupled below VSS by CLK_N before the enable |
-| `precharge_floor_*` | code 0 at the DR26 point (ripple 9.4 mV, met) and at fast_hot, 1.5 V | one: the one-shot rebuilt on one rppd, with a MIM precharged to VDD that keeps the code-0 pulse short (one-shot width follows one resistor) | the code-0 pulse still delivers more than the least need |
-| `ripple_skew` (skewed-process configuration) | 31.8 mV at sf against 25 mV (14.8 mV at fs) | none | traced, not mended: the new section's cascode turns on late with slow NMOS (ripple at sf and at ff, 1.08 V, 85 C) |
-| `ripple_low_hot` (crossings) | 36.9 mV at ff, 1.08 V, 85 C (crossings of the operating ranges) | none | traced in part, not mended: VOUT rises by 19.7 mV while the idle section's precharge drags its well above VOUT (same section) |
-
-The CI deck of mismatch sample 6, rerun by hand with trtol 1 (`set xtrtol=1` in place of 3, one thread,
-1,185 s), finished: code 20 in 42.0 periods, ripple 73.1 mV, output error 0.26 %, and VOUT not in the
-2 % band by the end of the held-code enable.
+| `cpu_budget` | 13.3 to 16.0 s a period against 3 and 4.5 s; 641 minutes of analysis and 92 minutes of wall time for the whole CI | seven rounds (simulation time, rounds one to seven) | 528 MOSFETs evaluated at every Newton iteration, and the short steps after each CLK edge |
+| `startup_time` | not in the band by 5.5 us at slow_cold, 4 MHz, 1.8 V, 10 uA, and 5.03 to 5.49 us in four more slow_cold runs, against 5 us | five versions of the hand-over (start-up from a closed loop) | not traced since the held-code preset fix |
+| `loop_phase_margin` | no figure in 3 of 12 runs at slow_cold; 55.7 to 91.9 deg in the others | three (loop bench operating point at slow_cold) | the bench's operating point, not the loop |
+| `comparator_offset` | 8.08 mV in one of 20 samples at fast_hot against 6 mV (`signoff sim`) | three (the comparator could not resolve the step) | kickback from the unequal source capacitances, and the latch |
+| `lv_stress` | 121.2 to 138.4 % of VDD against 100 % | two: the one-shot without a flip-flop, and the run flip-flops moved into the search logic | a floating stack node of the and4 for PRE_B coupled below VSS by CLK_N before the enable |
+| `precharge_floor_*` | code 0 at the DR26 point (ripple 9.6 mV, met) and at fast_hot, 1.5 V | one: the one-shot rebuilt on one rppd, with a MIM precharged to VDD that keeps the code-0 pulse short (one-shot width follows one resistor) | the code-0 pulse still delivers more than the least need |
+| `ripple_low_hot` (crossings) | 52.8 mV at ff, 1.08 V, 85 C by `make crossings` before the held-code preset fix and the time-step guide (36.9 mV before the wells were tied to the bootstrap) | none | traced in part, not mended: VOUT rises while the idle section's precharge drags its well above VOUT (ripple at sf and at ff, 1.08 V, 85 C) |
