@@ -62,6 +62,10 @@ iinj 0 ctrl dc 0 ac 0
 * gain node holds CTRL at its rail, and at slow_cold the default 50 iterations a step did not always
 * bring the loop back out, so the operating point fell to the transient fallback.
 .option itl2=400
+* Add 100 pS across each device junction in place of 1 pS: at slow_cold gmin and source stepping failed in
+* three of four runs, and the transient fallback cannot ramp the 1 MH inductor, so the operating point
+* ended with VOUT near 0 V. 100 pS is under 1 % of the conductance of the amplifier's output node.
+.option gmin=1e-10
 
 .control
 save v(ctrl) i(vinj) v(vout) v(mid) v(bota)

@@ -34,7 +34,7 @@ the load when the reference ramp begins.
 Only `SIGNOFF PASS` from `signoff run` signs the design off; the table shows where the design stands.
 "CI run" is `.ci/run` on a clean clone of commit 16d17cc, whose table is
 `build/signoff/doubler/spec/table.md`; the later commits of that landing changed the pending list, the
-documents and the corners of the two offset rows. The whole-circuit rows simulate
+documents, the loop bench's gmin and the corners of the two offset rows. The whole-circuit rows simulate
 the schematic blocks with the extracted flying pair, with the gear method at reltol 3e-4, trtol 3, a 5 ns
 step ceiling and the time-step guide of the bench pins. All 42 whole-circuit runs reached their end.
 
@@ -56,7 +56,7 @@ step ceiling and the time-step guide of the bench pins. All 42 whole-circuit run
 | Ripple reduction against PCEN low, tt | at least 30 % | 70.2 to 83.5 % over the four runs, met | CI run, reduction bench, extracted core |
 | Least precharge need (slow devices, 1.32 V, 85 C, 2 MHz, 1.5 V, 10 uA) | own rows, ripple at most 25 mV, code 1 to 62 | 9.6 mV, met; code 0, unmet | CI run, pump bench, extracted core |
 | Thin-oxide stress at an EN toggle | own row, 100 % of VDD | 121.2 % (fast_hot) to 138.4 % (slow_cold), from an and4 stack node coupled below VSS (unmet) | CI run, enable-toggle bench, extracted core |
-| Loop phase margin, worst | at least 50 deg | 55.7 deg (fast_hot, 1.5 V, 1 uA) in 9 of 12 runs; 3 slow_cold runs find no operating point (open) | CI run, loop bench, schematic |
+| Loop phase margin, worst | at least 50 deg | 55.7 deg (fast_hot, 1.5 V, 1 uA); 12 runs, 55.7 to 99.8 deg | `signoff sim` of the loop bench with 100 pS of gmin, schematic; in the CI run 3 slow_cold runs found no operating point and the 9 others gave 55.7 to 91.9 deg |
 | Bias start-up, worst | at most 1 us | 0.55 us (slow_cold) | CI run, bias_startup bench, schematic |
 | One-shot pulse at code 63 and code 0 | own rows, at most 35 ns and 2.5 ns | 23.0 to 31.8 ns and 1.33 to 1.65 ns, met | CI run, sequence bench, schematic |
 | Amplifier offset at FB, 20 samples, 1 and 10 uA | own row, within 5 mV | -4.34 to 4.52 mV over tt, slow_cold and fast_hot, met | `signoff sim` of the committed row, schematic (the CI run ran it at tt only: -3.60 to 3.98 mV) |
@@ -69,8 +69,9 @@ step ceiling and the time-step guide of the bench pins. All 42 whole-circuit run
 The CI run gave SIGNOFF OPEN for the least-need configuration and SIGNOFF PASS for the flying pair and
 the skewed-process configuration, in 92 minutes of wall time on 8 cores and 641 minutes of analysis. The
 main configuration ended SIGNOFF FAIL there, on the loop bench's three runs without an operating point
-and on the comparator offset row, met at tt, whose pending row named only its fast_hot miss; the loop
-row is now on the pending list and the offset rows run at all three corners. A whole pump run cost 13.3
+and on the comparator offset row, met at tt, whose pending row named only its fast_hot miss. The loop
+bench now sets 100 pS of gmin, and the offset rows run at all three corners; CI has not yet run whole
+with these two changes. A whole pump run cost 13.3
 to 16.0 s of one thread per switching period, against the budget of 3 s at tt and 4.5 s elsewhere, so
 `cpu_budget` stays open. ngspice prints each run's elapsed time as its analysis time, so CI runs no more
 simulations than cores. `signoff/pending` lists every open row and every part not built yet, with its

@@ -850,9 +850,13 @@ cascode drivers, and the nine runs that converge give 55.7 to 91.9 deg. Three ch
 operating point were run at slow_cold by `signoff sim` and none reached the regulated state: 1,000
 iterations a gmin step in place of 400 (the 1.5 V, 1 uA run converged as before, the other three did
 not), 40 and 100 gmin and source steps (none converged), and a nodeset of VOUT at the target and FB at
-VREF, with and without the wells at 2 VDD (none converged; the 10 uA runs still ended near 0.02 V). The
-row stays open; a DC path for the flying capacitor that the operating point can ramp, in place of the
-inductor, is the next thing to try.
+VREF, with and without the wells at 2 VDD (none converged; the 10 uA runs still ended near 0.02 V); a
+1 kH or 10 H inductor in place of 1 MH did not converge either. The cause is the first Newton iterations
+of the operating point, which already drive the kit resistors past their voltage limits. A junction
+conductance (gmin) of 100 pS in place of 1 pS, set in the loop deck, lets gmin stepping through: all 12
+runs by `signoff sim` then reach the regulated point and give 55.7 to 99.8 deg, the tt and fast_hot runs
+with the same figures as in the CI run. 100 pS is under 1 % of the conductance of the amplifier's output
+node, the highest-impedance node of the loop.
 
 ## The offset rows ran at the typical corner only
 
@@ -900,7 +904,6 @@ one meets: `ripple` (6.5 to 24.0 mV), `ripple_mismatch` (16.7 to 23.5 mV), `outp
 |---|---|---|---|
 | `cpu_budget` | 13.3 to 16.0 s a period against 3 and 4.5 s; 641 minutes of analysis and 92 minutes of wall time for the whole CI | seven rounds (simulation time, rounds one to seven) | 528 MOSFETs evaluated at every Newton iteration, and the short steps after each CLK edge |
 | `startup_time` | not in the band by 5.5 us at slow_cold, 4 MHz, 1.8 V, 10 uA, and 5.03 to 5.49 us in four more slow_cold runs, against 5 us | five versions of the hand-over (start-up from a closed loop) | not traced since the held-code preset fix |
-| `loop_phase_margin` | no figure in 3 of 12 runs at slow_cold; 55.7 to 91.9 deg in the others | three (loop bench operating point at slow_cold) | the bench's operating point, not the loop |
 | `comparator_offset` | 8.08 mV in one of 20 samples at fast_hot against 6 mV (`signoff sim`) | three (the comparator could not resolve the step) | kickback from the unequal source capacitances, and the latch |
 | `lv_stress` | 121.2 to 138.4 % of VDD against 100 % | two: the one-shot without a flip-flop, and the run flip-flops moved into the search logic | a floating stack node of the and4 for PRE_B coupled below VSS by CLK_N before the enable |
 | `precharge_floor_*` | code 0 at the DR26 point (ripple 9.6 mV, met) and at fast_hot, 1.5 V | one: the one-shot rebuilt on one rppd, with a MIM precharged to VDD that keeps the code-0 pulse short (one-shot width follows one resistor) | the code-0 pulse still delivers more than the least need |
