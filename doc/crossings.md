@@ -58,4 +58,23 @@ rerun of this deck
 with every node saved traced the larger part: VOUT rises by 19.7 mV while the idle section is
 precharged, against 7.5 mV at tt, as that section's well is dragged above VOUT (design notes, ripple at
 sf and at ff, 1.08 V, 85 C). It is not mended, so the row `crossings:spec:ripple_low_hot` stands in
-`signoff/pending` with this figure.
+`signoff/pending`.
+
+The same command was run again on commit 7cfb958 (wells tied to the SW1 driver's bootstrap, 12 um
+cascode gate pull-down, auto-zeroed comparators, time-step guide in place of the 0.5 ns ceiling), in 632 s
+of analysis:
+
+| Figure | ff, 1.08 V, 85 C, 2 MHz, 1.8 V, 10 uA | Limit |
+|---|---|---|
+| Output error in the window | -0.079 % | within 3 % (met) |
+| Ripple in the window | 52.8 mV | at most 25 mV (missed) |
+| Least VDD minus BOT of the delivering section | 252.4 mV | at least 200 mV (met) |
+| Searched code, search time | 16, 37.9 periods | |
+| Held-code start-up to 2 %, peak | 2.98 us, 0.95 % | 5 us, 3 % |
+| Lowest BOT, well forward bias | -127 mV, 188 mV | |
+| Supply current | 50.7 uA | |
+
+The well no longer forward-biases, but the ripple is larger: in the window VOUT dips by about 48 mV at
+each CLK edge while MID rises by only 7 mV, so the cascode hand-over is not the cause, and it peaks 17 mV
+above the target while the idle section is precharged (read from the run's window waveforms by a script
+that is not part of the project). The cause of the dip is not traced yet.

@@ -907,4 +907,4 @@ one meets: `ripple` (6.5 to 24.0 mV), `ripple_mismatch` (16.7 to 23.5 mV), `outp
 | `comparator_offset` | 8.08 mV in one of 20 samples at fast_hot against 6 mV (`signoff sim`) | three (the comparator could not resolve the step) | kickback from the unequal source capacitances, and the latch |
 | `lv_stress` | 121.2 to 138.4 % of VDD against 100 % | two: the one-shot without a flip-flop, and the run flip-flops moved into the search logic | a floating stack node of the and4 for PRE_B coupled below VSS by CLK_N before the enable |
 | `precharge_floor_*` | code 0 at the DR26 point (ripple 9.6 mV, met) and at fast_hot, 1.5 V | one: the one-shot rebuilt on one rppd, with a MIM precharged to VDD that keeps the code-0 pulse short (one-shot width follows one resistor) | the code-0 pulse still delivers more than the least need |
-| `ripple_low_hot` (crossings) | 52.8 mV at ff, 1.08 V, 85 C by `make crossings` before the held-code preset fix and the time-step guide (36.9 mV before the wells were tied to the bootstrap) | none | traced in part, not mended: VOUT rises while the idle section's precharge drags its well above VOUT (ripple at sf and at ff, 1.08 V, 85 C) |
+| `ripple_low_hot` (crossings) | 52.8 mV at ff, 1.08 V, 85 C (code 16) in the pump run of `make crossings` on commit 7cfb958, the same as before the held-code preset fix and the time-step guide (36.9 mV before the wells were tied to the bootstrap) | none | traced in part, not mended: VOUT dips by about 48 mV at each CLK edge while MID rises only 7 mV, so the hand-over is not the cause, and peaks 17 mV above target while the idle section is precharged (window waveforms read by a scratch script; ripple at sf and at ff, 1.08 V, 85 C) |
