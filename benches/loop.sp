@@ -64,7 +64,7 @@ iinj 0 ctrl dc 0 ac 0
 .option itl2=400
 * Add 100 pS across each device junction in place of 1 pS: at slow_cold gmin and source stepping failed in
 * three of four runs, and the transient fallback cannot ramp the 1 MH inductor, so the operating point
-* ended with VOUT near 0 V. 100 pS is under 1 % of the conductance of the amplifier's output node.
+* ended with VOUT near 0 V. The tt and fast_hot runs give the same margins with 100 pS as with 1 pS.
 .option gmin=1e-10
 
 .control

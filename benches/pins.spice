@@ -62,6 +62,7 @@ bguide1 guide1 0 v = { gph() < gw ? pow(sin(3.14159265*gph()/gts),2) : 0 }
 bguide2 guide2 0 v = { gph() < gw ? pow(sin(3.14159265*gph()/gts + 0.785398)*sin(3.14159265*gph()/gw),2) : 0 }
 bguide3 guide3 0 v = { gwin(time - t_en) + gwin(time - t_off) + gwin(time - t_en2) }
 bguide4 guide4 0 v = { gwin2(time - t_en) + gwin2(time - t_off) + gwin2(time - t_en2) }
+* 1 pF gives each wave a peak current of about 0.45 mA, far above abstol, so the step follows its shape
 cguide1 guide1 0 1p
 cguide2 guide2 0 1p
 cguide3 guide3 0 1p

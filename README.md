@@ -63,7 +63,7 @@ step ceiling and the time-step guide of the bench pins. All 42 whole-circuit run
 | Comparator offset, 20 samples | own row, within 6 mV | -0.29 to 5.73 mV at tt and -0.35 to 4.70 mV at slow_cold, met; 8.08 mV in one sample at fast_hot (unmet) | `signoff sim` of the committed row, schematic (the CI run ran it at tt only) |
 | A to B coupling of the drawn flying pair | at most 10 fF | 0 fF at every corner; BOT 392 to 394 fF and TOP 255 to 261 fF against 400 fF | CI run, flying pair configuration, extracted |
 | Ripple at sf and fs, 2 MHz, 1.8 V, 10 uA | own row, at most 25 mV | 20.6 mV at sf and 17.8 mV at fs, met; output error -0.092 and -0.097 % | CI run, skewed-process configuration, extracted core |
-| Crossings of the ranges (blocks, and the pump at ff, 1.08 V, 85 C) | as the rows | every block row met in the last block run; pump ripple 52.8 mV at ff, 1.08 V, 85 C (unmet), output error -0.079 %, headroom 252 mV | `make crossings`, outside CI: schematic blocks, and in the pump run (commit 7cfb958) schematic blocks with the extracted core (see "Crossings of the operating ranges") |
+| Crossings of the ranges (blocks, and the pump at ff, 1.08 V, 85 C) | as the rows | every block row met in the block run of commit 084c23a; pump ripple 52.8 mV at ff, 1.08 V, 85 C (unmet), output error -0.079 %, headroom 252 mV | `make crossings`, outside CI: schematic blocks, and in the pump run (commit 7cfb958) schematic blocks with the extracted core (see "Crossings of the operating ranges") |
 | Calibration search, Icarus | within 1 LSB in 42 periods | 0 failures | CI run, `tests/cal_search_tb.sv`, RTL |
 
 The CI run gave SIGNOFF OPEN for the least-need configuration and SIGNOFF PASS for the flying pair and

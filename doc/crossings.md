@@ -17,30 +17,32 @@ outside CI, and each figure here is from the schematic blocks (the flying pair e
 
 ## Block benches
 
-Command: `signoff sim -j 2 sweeps/crossings.toml loop bias_startup sequence`, run on the circuit and
-block benches of commit ddfdbda (the commit whose CI run the README reports).
-Every row was met at every crossing.
+Command: `signoff sim -j 8 sweeps/crossings.toml loop bias_startup sequence`, run on the circuit and
+block benches of commit 084c23a (the amplifier with its degenerated load, the auto-zeroed comparators,
+the loop bench with 100 pS of gmin). Every row was met at every crossing.
 
 | Corner | Loop phase margin, worst of 4 loads and targets | Gain margin, least | Bias start | Pulse at code 0 | Pulse at code 63 | Trigger delay | Transfer overlap | Recharge gap |
 |---|---|---|---|---|---|---|---|---|
 | limit | at least 50 deg | | at most 1 us | at most 2.5 ns | at most 35 ns | | | |
-| ss_cold | 76.6 deg (1 uA, 1.5 V) | 22.0 dB | 0.547 us | 1.65 ns | 31.8 ns | 4.79 ns | 4.61 ns | 4.48 ns |
-| ff_low_hot | 54.2 deg (1 uA, 1.8 V) | 24.5 dB | 0.310 us | 1.49 ns | 23.4 ns | 1.99 ns | 1.83 ns | 1.70 ns |
-| ss_bcs | 60.5 deg (1 uA, 1.5 V) | 23.0 dB | 0.462 us | 1.44 ns | 22.0 ns | 2.48 ns | 2.16 ns | 2.14 ns |
-| ff_wcs | 75.4 deg (1 uA, 1.5 V) | 21.2 dB | 0.468 us | 1.33 ns | 31.8 ns | 3.54 ns | 3.65 ns | 3.49 ns |
-| sf | 69.3 deg (1 uA, 1.5 V) | 21.4 dB | 0.470 us | 1.44 ns | 27.2 ns | 3.03 ns | 2.81 ns | 2.53 ns |
-| fs | 68.7 deg (1 uA, 1.5 V) | 22.0 dB | 0.460 us | 1.26 ns | 25.4 ns | 2.98 ns | 2.63 ns | 2.97 ns |
+| ss_cold | 74.9 deg (1 uA, 1.5 V) | 16.6 dB | 0.547 us | 1.65 ns | 31.8 ns | 4.79 ns | 4.53 ns | 4.42 ns |
+| ff_low_hot | 54.6 deg (1 uA, 1.5 V) | 17.8 dB | 0.311 us | 1.49 ns | 23.4 ns | 1.99 ns | 1.77 ns | 1.65 ns |
+| ss_bcs | 60.3 deg (1 uA, 1.5 V) | 16.6 dB | 0.462 us | 1.44 ns | 22.0 ns | 2.48 ns | 2.08 ns | 2.09 ns |
+| ff_wcs | 73.5 deg (1 uA, 1.5 V) | 15.7 dB | 0.468 us | 1.33 ns | 31.8 ns | 3.54 ns | 3.63 ns | 3.46 ns |
+| sf | 68.1 deg (1 uA, 1.5 V) | 15.9 dB | 0.471 us | 1.44 ns | 27.2 ns | 3.02 ns | 2.83 ns | 2.49 ns |
+| fs | 67.7 deg (1 uA, 1.5 V) | 16.1 dB | 0.460 us | 1.26 ns | 25.4 ns | 2.99 ns | 2.58 ns | 2.93 ns |
 
-The tightest figure is the loop's phase margin at ff, 1.08 V, 85 C with 1 uA of load, 54.2 deg against
+The tightest figure is the loop's phase margin at ff, 1.08 V, 85 C with 1 uA of load, 54.6 deg against
 the 50 deg limit: fast devices at low supply give the error amplifier's output stage its highest gain
-with the least headroom, and the light load puts the output pole lowest. At every crossing the sequence bench
+with the least headroom, and the light load puts the output pole lowest. The gain margins, 15.7 to
+17.8 dB, are about 5 dB below those of the earlier run on commit ddfdbda (21.2 to 24.5 dB), before the
+amplifier's load was degenerated. At every crossing the sequence bench
 integrated no time in which a section recharges while it delivers and no time after the preset in which
-neither section delivers, and the transfers of the two sections overlap by 1.8 ns or more.
+neither section delivers, and the transfers of the two sections overlap by 1.7 ns or more.
 
 ## Whole circuit where headroom is tightest
 
 Command: `signoff sim sweeps/crossings.toml pump --corner ff_low_hot --samples 0 --at fclk=2e6 --at
-target=1.8 --at iload=1e-5`, on the circuit and benches of the same commit (0.5 ns step ceiling, trtol 3).
+target=1.8 --at iload=1e-5`, on the circuit and benches of commit ddfdbda (0.5 ns step ceiling, trtol 3).
 The run finished in 1,189 s of analysis.
 
 | Figure | ff, 1.08 V, 85 C, 2 MHz, 1.8 V, 10 uA | Limit |

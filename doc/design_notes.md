@@ -855,8 +855,8 @@ VREF, with and without the wells at 2 VDD (none converged; the 10 uA runs still 
 of the operating point, which already drive the kit resistors past their voltage limits. A junction
 conductance (gmin) of 100 pS in place of 1 pS, set in the loop deck, lets gmin stepping through: all 12
 runs by `signoff sim` then reach the regulated point and give 55.7 to 99.8 deg, the tt and fast_hot runs
-with the same figures as in the CI run. 100 pS is under 1 % of the conductance of the amplifier's output
-node, the highest-impedance node of the loop.
+with the same figures as in the CI run to 0.01 deg, so the added conductance does not move the margin
+where both converge; its share of the amplifier's output conductance was not computed.
 
 ## The offset rows ran at the typical corner only
 
