@@ -1,13 +1,19 @@
 # Low-ripple current-mode voltage doubler
 
 This IP makes a pin-selected 1.5 V or 1.8 V rail from a 1.08 to 1.32 V supply on IHP SG13G2, for 1 to
-10 uA of resistive load, with at most 25 mV of ripple on 2 pF of output capacitance. It is a current-mode
-voltage doubler with parasitic precharge. A cascoded PMOS mirror pushes the regulated current Im through
-one of two interleaved flying sections into the output. Before Im is steered onto the freshly recharged
-section, a short gated current pulse lifts that section's parasitic nodes to their delivery voltages, so
-the charge-sharing step never reaches the output. A calibration search in SystemVerilog sets the pulse
-width at enable from comparator samples of the step, then holds it. The technique follows "Low Ripple
-Current Mode Charge Pumps with Parasitics Precharge" (Grodzicki and Pleskacz), sections III to V.
+10 uA of resistive load. Its ripple on 2 pF of output capacitance is at most 25 mV at the corners of the
+results table below, except at the crossing of fast devices, 1.08 V and 85 C, which fails that limit. It
+is a current-mode voltage doubler with parasitic precharge. A cascoded PMOS mirror pushes the regulated
+current Im through one of two interleaved flying sections into the output. Before Im is steered onto the
+freshly recharged section, a short gated current pulse lifts that section's parasitic nodes to their
+delivery voltages, so the charge-sharing step never reaches the output. A calibration search in
+SystemVerilog sets the pulse width at enable from comparator samples of the step, then holds it. The code
+is searched at enable and is not tracked while the pump runs. A code that is reused through HOLD, or kept
+running, after the supply or the temperature has moved since its search can fail the 25 mV ripple limit
+and the 2 % band of the start-up time. A code searched at 1.2 V failed both at 1.08 V in a pump run at
+typical devices (design notes, a held code after a change of supply or temperature), so set HOLD low at
+the next enable after such a change. The technique follows "Low Ripple Current Mode Charge Pumps with
+Parasitics Precharge" (Grodzicki and Pleskacz), sections III to V.
 
 Every block is a hand-written SPICE subcircuit of kit devices under `circuit/`. The flying pair, both
 sections with their switches and precharge sources, is also drawn by a Magic script from the kit's device
@@ -127,6 +133,6 @@ pump at ff, 1.08 V, 85 C, outside CI (configuration `sweeps/crossings.toml`).
 | SEL | input | high for 1.8 V, low for 1.5 V |
 | PCEN | input | low disables the precharge (reference mode) and holds the search in reset |
 | RST_N | input | resets the search logic |
-| HOLD | input | high at enable reuses a stored code of the same SEL instead of searching |
+| HOLD | input | high at enable reuses a stored code of the same SEL instead of searching. The code is searched at enable and is not tracked while the pump runs. A code reused or kept running after the supply or the temperature has moved since its search can fail the 25 mV ripple limit and the 2 % band of the start-up time (a code searched at 1.2 V failed both at 1.08 V), so set HOLD low at the next enable after such a change. |
 | LOAD, CODE_IN[5:0] | input | load a code into the search register |
 | DONE | output | high once the code is held |

@@ -890,6 +890,36 @@ six, about 71 and 73 mV in the two others (one from a hand rerun), and up to 3.9
 code, so no waveform was needed to part the hand-over from other causes. Held-code settling, a row of
 its own at the nominal corners, misses in four samples (`startup_time`).
 
+## A held code after a change of supply or temperature
+
+The search sets the code at the supply and temperature of its enable, and nothing follows a later
+change. Three copies of the pump bench of commit aa726d5 were run with `signoff sim` at typical devices,
+2 MHz, 1.8 or 1.5 V and 10 uA (schematic blocks with the extracted flying pair, outside CI, about 17
+minutes of one thread each). Each searched at its first enable, reused a code at its second enable with
+HOLD high, and measured four periods from 5.5 us after that enable. In the first two the supply was
+1.2 V during the search and fell to 1.08 V during the off time. The third ran at 0 C and 1.2 V
+throughout, since a run has one temperature. Its search found code 21, and code 19, the code of the
+27 C search, was loaded through LOAD and CODE_IN while EN was low (off time lengthened to 3 us).
+
+| Target | Search | Reused code and condition | Ripple | Mean error | Lowest VOUT |
+|---|---|---|---|---|---|
+| 1.8 V | code 19 at 1.2 V, 27 C, ripple 18.8 mV | 19 at 1.08 V, 27 C | 54.2 mV | -0.16 % | 2.05 % below target |
+| 1.5 V | code 4 at 1.2 V, 27 C, ripple 16.2 mV | 4 at 1.08 V, 27 C | 47.5 mV | -0.14 % | 2.19 % below target |
+| 1.8 V | code 21 at 1.2 V, 0 C, ripple 20.6 mV | 19 at 1.2 V, 0 C | 28.6 mV | -0.15 % | 1.11 % below target |
+
+Every reused code fails the 25 mV ripple limit, and at 1.08 V the dips leave the 2 % band of the start-up
+time in the steady window while the mean stays within 0.16 % of target. The window waveforms, read by a
+scratch script that is not part of the project, show the cause. 1 ns before each XFER edge the incoming
+TOP sat 211 mV (1.8 V) and 168 mV (1.5 V) below VOUT at 1.08 V, against 22 mV and 6 mV after the search
+at 1.2 V, and VOUT dipped by 52 mV and 46 mV within 100 ns of the edge. At 0 C, TOP sat 65 mV below VOUT
+with code 19 and 29 mV with the searched code 21. The precharge must lift the section by about VOUT less
+VDD, which grows as the supply falls, and the held pulse was set for the charge needed at the search.
+
+There is no circuit change. The specification runs the search at enable and then holds the code, and
+takes each row at one corner with the code searched there. The user guide's opening paragraph and the
+HOLD row of its pin table now say that the code is not tracked while the pump runs, and that HOLD must be
+set low at the next enable after the supply or the temperature has moved.
+
 ## Rows still open
 
 Each row below misses its limit in the CI run of commit 16d17cc (schematic blocks with the extracted
