@@ -10,10 +10,11 @@ delivery voltages, so the charge-sharing step never reaches the output. A calibr
 SystemVerilog sets the pulse width at enable from comparator samples of the step, then holds it. The code
 is searched at enable and is not tracked while the pump runs. A code that is reused through HOLD, or kept
 running, after the supply or the temperature has moved since its search can fail the 25 mV ripple limit
-and the 2 % band of the start-up time. A code searched at 1.2 V failed both at 1.08 V in a pump run at
-typical devices (design notes, a held code after a change of supply or temperature), so set HOLD low at
-the next enable after such a change. The technique follows "Low Ripple Current Mode Charge Pumps with
-Parasitics Precharge" (Grodzicki and Pleskacz), sections III to V.
+and the 2 % band of the start-up time. A code searched at 1.2 V failed both at 1.08 V in a scratch pump
+run at typical devices with schematic blocks and the extracted core (design notes, a held code after a
+change of supply or temperature), so set HOLD low at the next enable after such a change. The technique
+follows "Low Ripple Current Mode Charge Pumps with Parasitics Precharge" (Grodzicki and Pleskacz),
+sections III to V.
 
 Every block is a hand-written SPICE subcircuit of kit devices under `circuit/`. The flying pair, both
 sections with their switches and precharge sources, is also drawn by a Magic script from the kit's device
@@ -38,9 +39,9 @@ the load when the reference ramp begins.
 ## Results
 
 Only `SIGNOFF PASS` from `signoff run` signs the design off; the table shows where the design stands.
-"CI run" is `.ci/run` on a clean clone of commit 16d17cc, whose table is
-`build/signoff/doubler/spec/table.md`; the later commits of that landing changed the pending list, the
-documents, the loop bench's gmin and the corners of the two offset rows. The whole-circuit rows simulate
+"CI run" is `.ci/run` on a clean clone of commit bffe5eb with an empty HOME, whose table is
+`build/signoff/doubler/spec/table.md`. It repeated the whole-circuit figures of the CI run of commit
+16d17cc, which some lines of `signoff/pending` cite, to the digits shown below. The whole-circuit rows simulate
 the schematic blocks with the extracted flying pair, with the gear method at reltol 3e-4, trtol 3, a 5 ns
 step ceiling and the time-step guide of the bench pins. All 42 whole-circuit runs reached their end.
 
@@ -62,22 +63,19 @@ step ceiling and the time-step guide of the bench pins. All 42 whole-circuit run
 | Ripple reduction against PCEN low, tt | at least 30 % | 70.2 to 83.5 % over the four runs, met | CI run, reduction bench, extracted core |
 | Least precharge need (slow devices, 1.32 V, 85 C, 2 MHz, 1.5 V, 10 uA) | own rows, ripple at most 25 mV, code 1 to 62 | 9.6 mV, met; code 0, unmet | CI run, pump bench, extracted core |
 | Thin-oxide stress at an EN toggle | own row, 100 % of VDD | 121.2 % (fast_hot) to 138.4 % (slow_cold), from an and4 stack node coupled below VSS (unmet) | CI run, enable-toggle bench, extracted core |
-| Loop phase margin, worst | at least 50 deg | 55.7 deg (fast_hot, 1.5 V, 1 uA); 12 runs, 55.7 to 99.8 deg | `signoff sim` of the loop bench with 100 pS of gmin, schematic; in the CI run 3 slow_cold runs found no operating point and the 9 others gave 55.7 to 91.9 deg |
+| Loop phase margin, worst | at least 50 deg | 55.7 deg (fast_hot, 1.5 V, 1 uA); 12 runs, 55.7 to 99.8 deg | CI run, loop bench with 100 pS of gmin, schematic |
 | Bias start-up, worst | at most 1 us | 0.55 us (slow_cold) | CI run, bias_startup bench, schematic |
 | One-shot pulse at code 63 and code 0 | own rows, at most 35 ns and 2.5 ns | 23.0 to 31.8 ns and 1.33 to 1.65 ns, met | CI run, sequence bench, schematic |
-| Amplifier offset at FB, 20 samples, 1 and 10 uA | own row, within 5 mV | -4.34 to 4.52 mV over tt, slow_cold and fast_hot, met | `signoff sim` of the committed row, schematic (the CI run ran it at tt only: -3.60 to 3.98 mV) |
-| Comparator offset, 20 samples | own row, within 6 mV | -0.29 to 5.73 mV at tt and -0.35 to 4.70 mV at slow_cold, met; 8.08 mV in one sample at fast_hot (unmet) | `signoff sim` of the committed row, schematic (the CI run ran it at tt only) |
+| Amplifier offset at FB, 20 samples, 1 and 10 uA | own row, within 5 mV | -4.34 to 4.52 mV over tt, slow_cold and fast_hot, met | CI run, amp_offset bench, schematic |
+| Comparator offset, 20 samples | own row, within 6 mV | -0.29 to 5.73 mV at tt and -0.35 to 4.70 mV at slow_cold, met; 8.08 mV in one sample at fast_hot (unmet) | CI run, comparator_offset bench, schematic |
 | A to B coupling of the drawn flying pair | at most 10 fF | 0 fF at every corner; BOT 392 to 394 fF and TOP 255 to 261 fF against 400 fF | CI run, flying pair configuration, extracted |
 | Ripple at sf and fs, 2 MHz, 1.8 V, 10 uA | own row, at most 25 mV | 20.6 mV at sf and 17.8 mV at fs, met; output error -0.092 and -0.097 % | CI run, skewed-process configuration, extracted core |
 | Crossings of the ranges (blocks, and the pump at ff, 1.08 V, 85 C) | as the rows | every block row met in the block run of commit 084c23a; pump ripple 52.8 mV at ff, 1.08 V, 85 C (unmet), output error -0.079 %, headroom 252 mV | `make crossings`, outside CI: schematic blocks, and in the pump run (commit 7cfb958) schematic blocks with the extracted core (see "Crossings of the operating ranges") |
 | Calibration search, Icarus | within 1 LSB in 42 periods | 0 failures | CI run, `tests/cal_search_tb.sv`, RTL |
 
-The CI run gave SIGNOFF OPEN for the least-need configuration and SIGNOFF PASS for the flying pair and
-the skewed-process configuration, in 92 minutes of wall time on 8 cores and 641 minutes of analysis. The
-main configuration ended SIGNOFF FAIL there, on the loop bench's three runs without an operating point
-and on the comparator offset row, met at tt, whose pending row named only its fast_hot miss. The loop
-bench now sets 100 pS of gmin, and the offset rows run at all three corners; CI has not yet run whole
-with these two changes. A whole pump run cost 13.3
+The CI run gave SIGNOFF OPEN for the main and the least-need configurations and SIGNOFF PASS for the
+flying pair and the skewed-process configuration, in 93 minutes of wall time on 8 cores and 631.5 minutes
+of analysis. A whole pump run cost 13.3
 to 16.0 s of one thread per switching period, against the budget of 3 s at tt and 4.5 s elsewhere, so
 `cpu_budget` stays open. ngspice prints each run's elapsed time as its analysis time, so CI runs no more
 simulations than cores. `signoff/pending` lists every open row and every part not built yet, with its
@@ -99,12 +97,12 @@ make sim      # build the search logic and the layout, run the pump bench at the
 make check    # what CI runs: the tests, the layout rules, then signoff run on every configuration
 ```
 
-`make sim` runs one condition of the pump bench to the end (14.6 minutes of one thread at the typical
-corner, 2 MHz, 1.8 V, 10 uA in the CI run of commit 16d17cc); choose it with `CORNER`, `FCLK`, `TARGET` and `ILOAD`, for example
+`make sim` runs one condition of the pump bench to the end (15.2 minutes of one thread at the typical
+corner, 2 MHz, 1.8 V, 10 uA in the CI run of commit bffe5eb); choose it with `CORNER`, `FCLK`, `TARGET` and `ILOAD`, for example
 `make sim CORNER=slow_cold FCLK=4e6`. `make check` runs 39 whole-circuit runs of the main
 configuration on all cores but one, and the flying pair's, the skewed-process and the least-need
 configurations one after the other on the last (three more whole-circuit runs); on 8 cores the CI run of
-commit 16d17cc took 92 minutes of wall time and 641 minutes of analysis (`CORES=N` sets the count). `make crossings` runs the block benches at the crossings of the specification's ranges, and the
+commit bffe5eb took 93 minutes of wall time and 631.5 minutes of analysis (`CORES=N` sets the count). `make crossings` runs the block benches at the crossings of the specification's ranges, and the
 pump at ff, 1.08 V, 85 C, outside CI (configuration `sweeps/crossings.toml`).
 
 ## Layout of the repository
@@ -133,6 +131,6 @@ pump at ff, 1.08 V, 85 C, outside CI (configuration `sweeps/crossings.toml`).
 | SEL | input | high for 1.8 V, low for 1.5 V |
 | PCEN | input | low disables the precharge (reference mode) and holds the search in reset |
 | RST_N | input | resets the search logic |
-| HOLD | input | high at enable reuses a stored code of the same SEL instead of searching. The code is searched at enable and is not tracked while the pump runs. A code reused or kept running after the supply or the temperature has moved since its search can fail the 25 mV ripple limit and the 2 % band of the start-up time (a code searched at 1.2 V failed both at 1.08 V), so set HOLD low at the next enable after such a change. |
+| HOLD | input | high at enable reuses a stored code of the same SEL instead of searching. The code is searched at enable and is not tracked while the pump runs. A code reused or kept running after the supply or the temperature has moved since its search can fail the 25 mV ripple limit and the 2 % band of the start-up time (a code searched at 1.2 V failed both at 1.08 V in a scratch pump run, schematic blocks with the extracted core), so set HOLD low at the next enable after such a change. |
 | LOAD, CODE_IN[5:0] | input | load a code into the search register |
 | DONE | output | high once the code is held |

@@ -897,11 +897,12 @@ change. Three copies of the pump bench of commit aa726d5 were run with `signoff 
 2 MHz, 1.8 or 1.5 V and 10 uA (schematic blocks with the extracted flying pair, outside CI, about 17
 minutes of one thread each). Each searched at its first enable, reused a code at its second enable with
 HOLD high, and measured four periods from 5.5 us after that enable. In the first two the supply was
-1.2 V during the search and fell to 1.08 V during the off time. The third ran at 0 C and 1.2 V
+1.2 V during the search and fell to 1.08 V during the off time, while the pin drivers swung to 1.08 V
+throughout (their search gave the codes of the CI run at tt, with ripple within 0.03 mV of it). The third ran at 0 C and 1.2 V
 throughout, since a run has one temperature. Its search found code 21, and code 19, the code of the
 27 C search, was loaded through LOAD and CODE_IN while EN was low (off time lengthened to 3 us).
 
-| Target | Search | Reused code and condition | Ripple | Mean error | Lowest VOUT |
+| Target | Search | Reused code and condition | Ripple | Mean error | Lowest VOUT in the window |
 |---|---|---|---|---|---|
 | 1.8 V | code 19 at 1.2 V, 27 C, ripple 18.8 mV | 19 at 1.08 V, 27 C | 54.2 mV | -0.16 % | 2.05 % below target |
 | 1.5 V | code 4 at 1.2 V, 27 C, ripple 16.2 mV | 4 at 1.08 V, 27 C | 47.5 mV | -0.14 % | 2.19 % below target |
@@ -909,11 +910,12 @@ throughout, since a run has one temperature. Its search found code 21, and code 
 
 Every reused code fails the 25 mV ripple limit, and at 1.08 V the dips leave the 2 % band of the start-up
 time in the steady window while the mean stays within 0.16 % of target. The window waveforms, read by a
-scratch script that is not part of the project, show the cause. 1 ns before each XFER edge the incoming
+scratch script that is not part of the project, show the mechanism. 1 ns before each XFER edge the incoming
 TOP sat 211 mV (1.8 V) and 168 mV (1.5 V) below VOUT at 1.08 V, against 22 mV and 6 mV after the search
 at 1.2 V, and VOUT dipped by 52 mV and 46 mV within 100 ns of the edge. At 0 C, TOP sat 65 mV below VOUT
-with code 19 and 29 mV with the searched code 21. The precharge must lift the section by about VOUT less
-VDD, which grows as the supply falls, and the held pulse was set for the charge needed at the search.
+with code 19 and 29 mV with the searched code 21. As read from the circuit, and not parted by a run, the
+precharge must lift the section by about VOUT less VDD, which grows as the supply falls, and the held
+pulse was set for the charge needed at the search.
 
 There is no circuit change. The specification runs the search at enable and then holds the code, and
 takes each row at one corner with the code searched there. The user guide's opening paragraph and the
